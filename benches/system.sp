@@ -25,9 +25,11 @@ vrst rst_source 0 pwl(0 0 1u 0 1.002u {vdd_logic})
 rrst rst_source rst_n 1k
 ven en_source 0 pwl(0 0 3u 0 3.002u {vdd_logic})
 ren en_source en 1k
+* The clock drives the input bridge through its source resistor and the pin load,
+* because a transistor buffer here forces 10 ps steps at every edge.
 vclk clk_source 0 pulse(0 {vdd_logic} 13n 2n 2n 29.25n 62.5n)
-rclk clk_source clk_pin 100
-xclkbuf clk_ref clk_pin vdd_logic 0 sg13g2_buf_1
+rclk clk_source clk_ref 100
+cclkpin clk_ref 0 10f
 
 * trim search in Verilator
 * Bridges and logic take explicit delays, because the XSPICE default is 1 ns.
@@ -58,6 +60,8 @@ celectrode electrode vin 10p
 
 .control
 set num_threads=1
+* no A device here integrates an analog state, so the usual trtol stands
+set xtrtol=7
 save v(xdut.xosc.ni) v(done) v(error) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd)
 tran 5n 250u 0 20n
 wrdata system_tran.txt v(xdut.xosc.ni) v(done) v(error) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd)

@@ -25,6 +25,19 @@ xfref vdd vss vbias vcm vcm_ref follower
 xcmp vdd vdd_logic vss vbias osc_i vcm_ref osc_clk comparator
 
 * wire loads of the bias and code routes
+* Each level-shifted line runs to nine OTAs, the bias source and the holds.
 xwb vbias vss cparasitic C=50f
 xwc vcm vss cparasitic C=50f
+xwen en_hv vss cparasitic C=30f
+xwenb enb_hv vss cparasitic C=30f
+xwc0 c0 vss cparasitic C=30f
+xwc1 c1 vss cparasitic C=30f
+xwc2 c2 vss cparasitic C=30f
+xwc3 c3 vss cparasitic C=30f
+xwc4 c4 vss cparasitic C=30f
+xwc0b c0b vss cparasitic C=30f
+xwc1b c1b vss cparasitic C=30f
+xwc2b c2b vss cparasitic C=30f
+xwc3b c3b vss cparasitic C=30f
+xwc4b c4b vss cparasitic C=30f
 .ends tone_analog
