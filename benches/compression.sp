@@ -1,6 +1,7 @@
 * OTA compression at 1 MHz
 
 .include build/netlist/bias_source.spice
+.include build/netlist/start_delay.spice
 .include build/netlist/ota.spice
 
 * supply, bias and enable
@@ -9,7 +10,8 @@ VEN en_drive 0 {vdd}
 REN en_drive en 10k
 VENB enb_drive 0 0
 RENB enb_drive enb 10k
-XBIAS vdd 0 en enb vbias vcm vstart bias_source
+XDELAY vdd 0 en ready readyb release releaseb start_delay
+XBIAS vdd 0 en enb readyb vbias vcm vstart bias_source
 
 * code 14 at vdd level, through the output resistance of a level shifter
 VHIGH code_high 0 {vdd}

@@ -4,6 +4,7 @@
 .include ../circuits/quadrature.spice
 .include ../circuits/bandpass.spice
 .include ../build/netlist/bias_source.spice
+.include ../build/netlist/start_delay.spice
 .include ../build/netlist/ota.spice
 .include ../build/netlist/ota_damping.spice
 .include ../build/netlist/ota_negative.spice
@@ -20,7 +21,10 @@ vdd vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd_logic}
 
 * enable at 5 us through a source impedance
-ven en_source 0 dc {vdd_logic} pwl(0 0 5u 0 5.002u {vdd_logic})
+* The transient starts from the operating point with the IP disabled. ven_ac holds en
+* high for the .ac's operating point only.
+ven en_low 0 dc 0 pwl(0 0 5u 0 5.002u {vdd_logic})
+ven_ac en_source en_low dc 0
 ren en_source en 1k
 
 * code 14 from logic-level drivers
@@ -46,11 +50,35 @@ vprobe osc_i tone 0 ac 1
 relectrode tone electrode 10k
 celectrode electrode vin 10p
 
+* oscillator clamp for the .ac
+* The .ac measures the filter alone. Before it these resistors tie the oscillator's
+* integrator nodes to vcm, so that the oscillator neither runs beside the filter nor
+* leaves an equilibrium that gmin stepping cannot reach. In the transient they are
+* 1e15 Ohm, 1 fA at a volt.
+rclampi xdut.xosc.ni vcm 1e15
+rclampq xdut.xosc.nq vcm 1e15
+
+* starting guesses of the enabled operating point
+* Without them, and without the clamp above, gmin and source stepping fail at ss_cold and
+* ngspice falls back to a transient operating point from its sources' time-zero values,
+* with en low. They are guesses only: Newton iterates on from them to the solution.
+.nodeset v(xdut.en_hv)={vdd} v(xdut.enb_hv)=0 v(xdut.ready)={vdd} v(xdut.readyb)=0
++ v(xdut.release)={vdd} v(xdut.releaseb)=0 v(xdut.vbias)=0.95 v(vcm)={vdd/2}
++ v(xdut.xosc.ni)={vdd/2} v(xdut.xosc.nq)={vdd/2} v(xdut.xbp.n1)={vdd/2} v(xdut.xbp.n2)={vdd/2}
+
 .control
 set num_threads=1
-save v(xdut.xosc.ni) v(xdut.xbp.n1) v(vin) v(vcm)
+save v(xdut.xosc.ni) v(xdut.xbp.n1) v(vin) v(vcm) v(xdut.vbias)
 tran 5n 85u 0 20n
-wrdata pair_tran.txt v(xdut.xosc.ni) v(vcm) v(xdut.xbp.n1) v(vin)
+wrdata pair_tran.txt v(xdut.xosc.ni) v(vcm) v(xdut.xbp.n1) v(vin) v(xdut.vbias)
+* enabled operating point for the .ac, with the oscillator clamped
+let vl = @vlogic[dc]
+alter ven_ac dc = $&vl
+alter rclampi = 1k
+alter rclampq = 1k
+op
+let vbias_op = v(xdut.vbias)
+echo "vbias_op = $&vbias_op"
 ac dec 400 300k 3meg
 let gain = db(v(xdut.xbp.n1)/v(vin))
 wrdata pair_ac.txt gain

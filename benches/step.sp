@@ -2,6 +2,7 @@
 
 .include ../circuits/bandpass.spice
 .include ../build/netlist/bias_source.spice
+.include ../build/netlist/start_delay.spice
 .include ../build/netlist/ota.spice
 .include ../build/netlist/ota_damping.spice
 .include ../build/netlist/ota_negative.spice
@@ -31,9 +32,15 @@ xls2 vdd vdd_logic 0 code2 c2 c2b level_shifter
 xls3 vdd vdd_logic 0 code3 c3 c3b level_shifter
 xls4 vdd vdd_logic 0 code4 c4 c4b level_shifter
 
-xbias vdd 0 en_hv enb_hv vbias vcm vstart bias_source
-xbp vdd 0 vbias vcm vin bp_out lp_out c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b bandpass
+* start-up sequence, bias and filter as in tone_analog
+xdelay vdd 0 en_hv ready readyb release releaseb start_delay
+xbias vdd 0 en_hv enb_hv readyb vbias vcm vstart bias_source
+xbp vdd 0 vbias vcm release releaseb vin bp_out lp_out c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b bandpass
 xrin vin vcm 0 rhigh w=0.5u l=150u b=0 m=1
+xwready ready 0 cparasitic C=30f
+xwreadyb readyb 0 cparasitic C=30f
+xwrelease release 0 cparasitic C=30f
+xwreleaseb releaseb 0 cparasitic C=30f
 
 * 20 mV step at 30 us through a 10 kOhm source impedance
 * The step is DC-coupled at mid-rail, because through the electrode coupling capacitor

@@ -4,6 +4,7 @@
 .include ../circuits/quadrature.spice
 .include ../circuits/bandpass.spice
 .include ../build/netlist/bias_source.spice
+.include ../build/netlist/start_delay.spice
 .include ../build/netlist/ota.spice
 .include ../build/netlist/ota_damping.spice
 .include ../build/netlist/ota_negative.spice
@@ -63,7 +64,15 @@ set num_threads=1
 * no A device here integrates an analog state, so the usual trtol stands
 set xtrtol=7
 save v(xdut.xosc.ni) v(done) v(error) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd)
-tran 5n 250u 0 20n
+
+* run on to 25 us after done, which the timeout also raises
+stop when v(done) > 0.9
+tran 5n 300u 0 20n
+let done_at = time[length(time) - 1]
+let end_at = done_at + 25u
+delete all
+stop when time > $&end_at
+resume
 wrdata system_tran.txt v(xdut.xosc.ni) v(done) v(error) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd)
 echo "enable_us = 3"
 rusage time

@@ -2,6 +2,7 @@
 
 .include ../circuits/bandpass.spice
 .include ../build/netlist/bias_source.spice
+.include ../build/netlist/start_delay.spice
 .include ../build/netlist/ota.spice
 .include ../build/netlist/ota_damping.spice
 .include ../build/netlist/ota_negative.spice
@@ -10,18 +11,17 @@
 .include ../build/netlist/level_shifter.spice
 
 .param vdd=3.3 vdd_logic=1.2
-.param bit0=0 bit1=1 bit2=1 bit3=1 bit4=0
 
 vdd vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd_logic}
 
 * enable and code from logic-level drivers
 ven en 0 {vdd_logic}
-vb0 b0 0 {vdd_logic*bit0}
-vb1 b1 0 {vdd_logic*bit1}
-vb2 b2 0 {vdd_logic*bit2}
-vb3 b3 0 {vdd_logic*bit3}
-vb4 b4 0 {vdd_logic*bit4}
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 0
 rc0 b0 code0 1k
 rc1 b1 code1 1k
 rc2 b2 code2 1k
@@ -34,9 +34,15 @@ xls2 vdd vdd_logic 0 code2 c2 c2b level_shifter
 xls3 vdd vdd_logic 0 code3 c3 c3b level_shifter
 xls4 vdd vdd_logic 0 code4 c4 c4b level_shifter
 
-xbias vdd 0 en_hv enb_hv vbias vcm vstart bias_source
-xbp vdd 0 vbias vcm vin bp_out lp_out c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b bandpass
+* start-up sequence, bias and filter as in tone_analog
+xdelay vdd 0 en_hv ready readyb release releaseb start_delay
+xbias vdd 0 en_hv enb_hv readyb vbias vcm vstart bias_source
+xbp vdd 0 vbias vcm release releaseb vin bp_out lp_out c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b bandpass
 xrin vin vcm 0 rhigh w=0.5u l=150u b=0 m=1
+xwready ready 0 cparasitic C=30f
+xwreadyb readyb 0 cparasitic C=30f
+xwrelease release 0 cparasitic C=30f
+xwreleaseb releaseb 0 cparasitic C=30f
 
 * stimulus through the electrode network
 vac source 0 dc 0 ac 1
@@ -47,22 +53,31 @@ celectrode electrode vin 10p
 cbp bp_out 0 2p
 clp lp_out 0 2p
 
+* starting guesses of the enabled operating point
+* Without them gmin stepping fails and ngspice goes on to source stepping or its
+* transient fallback. They are guesses only: Newton iterates on from them.
+.nodeset v(en_hv)={vdd} v(enb_hv)=0 v(ready)={vdd} v(readyb)=0 v(release)={vdd} v(releaseb)=0
++ v(vbias)=0.95 v(vcm)={vdd/2} v(xbp.n1)={vdd/2} v(xbp.n2)={vdd/2}
+
 .control
 set num_threads=1
 save v(xbp.n1) v(vin)
+* The code steps by one each time and the drivers change by alter, with no reset, so that
+* each operating point starts from the one of the code before. From scratch, gmin and
+* source stepping failed at 5 of the 32 codes at ss_cold.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let vl = @vlogic[dc]
   let value = $code
-  let b4 = floor(value / 16)
-  let b3 = floor(value / 8) - 2 * floor(value / 16)
-  let b2 = floor(value / 4) - 2 * floor(value / 8)
-  let b1 = floor(value / 2) - 2 * floor(value / 4)
-  let b0 = value - 2 * floor(value / 2)
-  alterparam bit0 = $&b0
-  alterparam bit1 = $&b1
-  alterparam bit2 = $&b2
-  alterparam bit3 = $&b3
-  alterparam bit4 = $&b4
-  reset
+  let v4 = vl * floor(value / 16)
+  let v3 = vl * (floor(value / 8) - 2 * floor(value / 16))
+  let v2 = vl * (floor(value / 4) - 2 * floor(value / 8))
+  let v1 = vl * (floor(value / 2) - 2 * floor(value / 4))
+  let v0 = vl * (value - 2 * floor(value / 2))
+  alter vb0 dc = $&v0
+  alter vb1 dc = $&v1
+  alter vb2 dc = $&v2
+  alter vb3 dc = $&v3
+  alter vb4 dc = $&v4
   ac dec 200 300k 3meg
   let gain = db(v(xbp.n1) / v(vin))
   wrdata trim_ac_$code gain

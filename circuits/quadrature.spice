@@ -1,6 +1,6 @@
 * Quadrature oscillator
 
-.subckt quadrature vdd vss vbias vcm vstart en enb osc_i osc_q c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b
+.subckt quadrature vdd vss vbias vcm vstart release releaseb osc_i osc_q c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b
 
 * negative resistance against damping on node i
 xgmq vdd vss vbias ni vcm ni c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota_negative
@@ -13,12 +13,13 @@ xc1 ni vss integrator_cap
 xc2 nq vss integrator_cap
 
 * hold switches
-* While en is low node i sits 30 mV above vcm and node q on vcm, so the first cycle
-* starts from a known offset as soon as the tails conduct.
-xhold1n ni enb vstart vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-xhold1p ni en vstart vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
-xhold2n nq enb vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-xhold2p nq en vcm vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
+* Until release rises node i sits 30 mV above vcm and node q on vcm. Release comes
+* 2 to 4 us after en, once vbias has settled, so the first cycle starts from a known
+* offset with the tails already at their current.
+xhold1n ni releaseb vstart vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+xhold1p ni release vstart vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
+xhold2n nq releaseb vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+xhold2p nq release vcm vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
 
 * outputs
 xf1 vdd vss vbias ni osc_i follower

@@ -10,12 +10,15 @@ xls2 vdd vdd_logic vss code2 c2 c2b level_shifter
 xls3 vdd vdd_logic vss code3 c3 c3b level_shifter
 xls4 vdd vdd_logic vss code4 c4 c4b level_shifter
 
-* bias
-xbias vdd vss en_hv enb_hv vbias vcm vstart bias_source
+* start-up sequence and bias
+* readyb holds vx and vbias down until the core's kick is over, and release frees
+* the hold switches once vbias has settled.
+xdelay vdd vss en_hv ready readyb release releaseb start_delay
+xbias vdd vss en_hv enb_hv readyb vbias vcm vstart bias_source
 
 * oscillator and filter
-xosc vdd vss vbias vcm vstart en_hv enb_hv osc_i osc_q c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b quadrature
-xbp vdd vss vbias vcm vin bp_out lp_out c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b bandpass
+xosc vdd vss vbias vcm vstart release releaseb osc_i osc_q c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b quadrature
+xbp vdd vss vbias vcm release releaseb vin bp_out lp_out c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b bandpass
 
 * input bias, about 440 kOhm to vcm
 xrin vin vcm vss rhigh w=0.5u l=150u b=0 m=1
@@ -24,12 +27,17 @@ xrin vin vcm vss rhigh w=0.5u l=150u b=0 m=1
 xfref vdd vss vbias vcm vcm_ref follower
 xcmp vdd vdd_logic vss vbias osc_i vcm_ref osc_clk comparator
 
-* wire loads of the bias and code routes
-* Each level-shifted line runs to nine OTAs, the bias source and the holds.
+* wire loads of the bias, enable, start-up and code routes
+* Each level-shifted or start-up line runs across the core, to the nine OTAs, the bias
+* source or the holds.
 xwb vbias vss cparasitic C=50f
 xwc vcm vss cparasitic C=50f
 xwen en_hv vss cparasitic C=30f
 xwenb enb_hv vss cparasitic C=30f
+xwready ready vss cparasitic C=30f
+xwreadyb readyb vss cparasitic C=30f
+xwrelease release vss cparasitic C=30f
+xwreleaseb releaseb vss cparasitic C=30f
 xwc0 c0 vss cparasitic C=30f
 xwc1 c1 vss cparasitic C=30f
 xwc2 c2 vss cparasitic C=30f

@@ -34,7 +34,7 @@ First review
      - major
      - A start segment fired from en while vbias still rises carries no current, so growth from a 1 mV residue takes 65 us at ss_cold against the 50 us limit.
      - While en is low, hold switches park node i 30 mV above vcm and node q on vcm, so the start no longer waits for the bias.
-     - pair bench at every corner, started by the same en edge as the bias; a run with the hold disabled, recorded in the design notes (*later*)
+     - pair bench at every corner, started by the same en edge as the bias. The run with the hold disabled was made once outside CI (schematic, tt, a scratch copy with the oscillator's hold gates tied off, run build/pair_holdoff): it stopped with "timestep too small, trouble with node en" 3.76 us after en, 0.5 us after release, so it gave no start time. It is recorded in the design notes.
    * - F5
      - major
      - The untrimmed spread with 10% cap_cmim corners can pass the trim reach, because a tail gated by an absolute voltage moves 5 to 10% for each 10 mV that vbias misses the tail's Vth.
@@ -93,3 +93,88 @@ Second review
      - en falling in the middle of a search is not defined, so a count can run on through the gap and a wrong code be reported as done; done can stay high through a disable.
      - While the synchronised en is low the search is held in its initial state with done and error at 0, and every rise starts a full search.
      - logic bench cases for a disable in the middle of a search and a re-enable after done
+
+Review of the first landing
+---------------------------
+
+The first landed schematic was measured at tt, with short runs at ss_cold and 3.6 V. Findings L5 and L6 stopped the whole-IP bench and are repaired. L2 and L11 are repaired with a start sequence inside the IP. The rest are open and stand in ``signoff/pending`` under their IDs until repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - critical
+     - M12 and M13 both run below their ZTC points (M13's is 1.09 V, it runs at 0.94 to 0.98 V at tt), and the PMOS self-cascode core sets the slope. With the vx feed held at its 27 C value, the unit pair's gm moves +10.9% and -11.4% from -20 to 85 C.
+     - Open. Two stacked diodes set vx above M13's ZTC gate voltage, M12 runs below and M13 above its ZTC point, and the vx feed carries no compensation.
+     - not yet: bias figures at each corner (ZTC margins of M12 and M13, gm drift with the feed held flat)
+   * - L2
+     - critical
+     - The start-up kick drives vx to the rail and vbias to 1.54 V against 0.99 V at ss_cold, the holds let go at the en edge, and the filter's holds are dummies, so the nodes swing rail to rail. The pair bench at ss_cold and the drift bench at 3.6 V stop with "timestep too small" about 0.9 us after enable.
+     - The cell ``start_delay`` releases the vx and vbias pull-downs (``ready``) and, later, the holds of both the oscillator and the filter (``release``). Its delays are charged through a resistor, so the kick cannot shorten them, and the disable resets them.
+     - pair bench at every corner, figures ``vbias_overshoot_pct``, ``excursion_i_mv`` and ``excursion_bp_mv``; bias bench at every corner, figures ``ready_us`` and ``release_us`` against ``enable_us``
+   * - L3
+     - critical
+     - vcm, a 450 kOhm divider, carries 9 mV peak to peak at 1 MHz and pulls the oscillator by 2.7%.
+     - Open. A vcm buffer each for the oscillator and the filter.
+     - not yet: 1 MHz ripple on the filter's vcm
+   * - L4
+     - critical
+     - The pair bench's .ac runs beside the live oscillator, so f0 reads 1.0555 MHz and Q 3.46 against 1.0665 MHz and 3.16 for the filter alone. Tracking is really 4.81% at tt.
+     - Open. A bench capacitor on the oscillator's integrator nodes for the .ac only, and a check of vbias at the .op against the transient.
+     - not yet: difference of the live and held .ac
+   * - L5
+     - major
+     - The system bench spent 1,710 time points a microsecond on the transistor clock buffer and never finished within its 40-minute limit.
+     - The 16 MHz PULSE drives the input bridge through its 100 Ohm source resistor and a 10 fF pin load, with 2 ns edges, and ``xtrtol=7`` restores the usual truncation tolerance.
+     - system bench at every corner, its CPU seconds in the README
+   * - L6
+     - major
+     - The level-shifted code and enable lines carried about 3 fF each, and the run stopped with "timestep too small" at the first code edge.
+     - 30 fF estimated route load on each of the twelve lines in ``tone_analog``.
+     - system bench at every corner
+   * - L7
+     - major
+     - Tracking carries a systematic 4.8% at tt: about 2.5 points from vcm, 1.74 from integrator compression, 0.73 from the negative OTA's lag, 0.40 from the integration step, less 0.36 from the filter's peak.
+     - Open. Linearise the integrators or lower the amplitude, and match the negative OTA's lag.
+     - not yet: ``tracking`` at every corner, ``ota_compression``
+   * - L8
+     - minor
+     - The leaf schematics are device grids joined by pin labels and written by a generator.
+     - Open. Draw each leaf cell by hand and remove the generators. ``start_delay`` is the first drawn one.
+     - not yet: read in xschem
+   * - L9
+     - major
+     - The trim window is centred 7% high, so at ff_hot code 0 reaches only 0.97468 MHz.
+     - Open. Centre code 14 at 1.00 MHz for the oscillator at tt, with a base of 56 steps.
+     - not yet: trim rows at every corner
+   * - L10
+     - major
+     - The bias bench loads vbias with one tail unit, about 1/600 of its real load, and steps no code.
+     - Open. Load vbias with every tail gate and step the code from 14 to 16.
+     - not yet: bias bench dip and recovery
+   * - L11
+     - minor
+     - A start delay charged by the core's own current runs out during the kick.
+     - The delays of ``start_delay`` are charged through resistors from the enable line, not from the core.
+     - bias bench at every corner: release comes 2.20 us after en at ff_hot, where the kick is strongest, against vbias within 1% after 1.54 us
+   * - L12
+     - minor
+     - en raised before vdd has ramped can delay the first oscillator edge past the timeout.
+     - Open. A logic bench case with a late oscillator, and the enable sequence in the README.
+     - not yet: logic bench case
+   * - L13
+     - major
+     - Gear at a 20 ns maximum step runs the oscillator 0.40% slow.
+     - Open. Choose the step of every oscillator-timing bench by a convergence run.
+     - not yet: convergence run in the design notes
+   * - L14
+     - minor
+     - The drift bench judges only -20, 27 and 85 C, timed while the amplitude still grows.
+     - Open. Five temperatures, timed after the amplitude has settled.
+     - not yet: drift bench

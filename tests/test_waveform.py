@@ -93,6 +93,67 @@ def test_settle_time_fails_when_still_growing():
         waveform.settle_time(t, v, 1.65, start=10e-6)
 
 
+# Start-up transient
+
+def kick(peak=1.2, settled=1.0, enable=5e-6, stop=30e-6):
+    t = numpy.linspace(0, stop, 3001)
+    after = numpy.clip(t - enable, 0, None)
+    return t, numpy.where(t < enable, 0.0, settled + (peak - settled) * numpy.exp(-after / 1e-6))
+
+
+def test_overshoot_of_known_peak():
+    t, v = kick(peak=1.2, settled=1.0)
+    assert waveform.overshoot_pct(t, v, 1.0, 5e-6, 10e-6) == pytest.approx(20.0, abs=0.1)
+
+
+def test_overshoot_below_settled_is_negative():
+    t, v = kick(peak=0.9, settled=1.0)
+    assert waveform.overshoot_pct(t, v, 1.0, 5e-6, 10e-6) == pytest.approx(0.0, abs=0.1)
+    t, v = kick(peak=0.9, settled=0.9)
+    assert waveform.overshoot_pct(t, v, 1.0, 5e-6, 10e-6) == pytest.approx(-10.0, abs=0.1)
+
+
+def test_overshoot_needs_a_settled_value_and_a_window():
+    t, v = kick()
+    with pytest.raises(MeasureError):
+        waveform.overshoot_pct(t, v, 0.0, 5e-6, 10e-6)
+    with pytest.raises(MeasureError):
+        waveform.overshoot_pct(t, v, float("nan"), 5e-6, 10e-6)
+    with pytest.raises(MeasureError):
+        waveform.overshoot_pct(t, v, 1.0, 10e-6, 5e-6)
+    with pytest.raises(MeasureError):
+        waveform.overshoot_pct(t, v, 1.0, 40e-6, 50e-6)
+
+
+def test_excursion_takes_either_sign_against_a_moving_reference():
+    t = numpy.linspace(0, 10e-6, 1001)
+    reference = 1.65 + 0.01 * t / 10e-6
+    down = reference - 0.08 * numpy.exp(-((t - 3e-6) / 0.2e-6) ** 2)
+    up = reference + 0.05 * numpy.exp(-((t - 4e-6) / 0.2e-6) ** 2)
+    assert waveform.excursion(t, down, reference, 0, 10e-6) == pytest.approx(0.08, rel=1e-3)
+    assert waveform.excursion(t, up, reference, 0, 10e-6) == pytest.approx(0.05, rel=1e-3)
+    assert waveform.excursion(t, up, 1.65, 0, 10e-6) == pytest.approx(0.05 + 0.004, rel=0.02)
+
+
+def test_excursion_ignores_what_lies_outside_the_window():
+    t = numpy.linspace(0, 10e-6, 1001)
+    v = 1.65 + 0.5 * (t > 8e-6)
+    assert waveform.excursion(t, v, 1.65, 0, 5e-6) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_excursion_refuses_garbled_input():
+    t = numpy.linspace(0, 10e-6, 101)
+    v = numpy.full_like(t, 1.65)
+    with pytest.raises(MeasureError):
+        waveform.excursion(t, v, v[:50], 0, 5e-6)
+    with pytest.raises(MeasureError):
+        waveform.excursion(t, v, float("nan"), 0, 5e-6)
+    bad = v.copy()
+    bad[3] = float("inf")
+    with pytest.raises(MeasureError):
+        waveform.excursion(t, bad, 1.65, 0, 5e-6)
+
+
 # Frequency response
 
 def test_quality_of_known_bandpass():
@@ -265,3 +326,20 @@ def test_code_at_reads_lsb_first():
     high, low = numpy.array([1.2]), numpy.array([0.0])
     assert code_at([low, high, high, high, low], -1, 1.2) == 14
     assert code_at([high, low, low, low, high], -1, 1.2) == 17
+
+
+# Run logs
+
+def test_run_log_refuses_a_transient_operating_point(tmp_path):
+    from tone_measure.bench import run_log
+    (tmp_path / "run.log").write_text("Note: Starting source stepping\nNote: Transient op started\n")
+    with pytest.raises(MeasureError):
+        run_log(tmp_path)
+
+
+def test_run_log_reads_a_converged_run_and_needs_the_file(tmp_path):
+    from tone_measure.bench import run_log
+    with pytest.raises(MeasureError):
+        run_log(tmp_path)
+    (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
+    assert "completed" in run_log(tmp_path)

@@ -17,10 +17,16 @@ def run_folder():
 
 
 def run_log(folder):
+    """The ngspice log of the run; a run whose operating point is ngspice's transient
+    fallback started from its sources' time-zero values, not from a converged solution,
+    and is refused."""
     path = folder / "run.log"
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
-    return path.read_text(errors="replace")
+    text = path.read_text(errors="replace")
+    if "Transient op started" in text:
+        raise MeasureError("an operating point is ngspice's transient fallback, not a converged solution")
+    return text
 
 
 def cpu_seconds(log):

@@ -15,7 +15,10 @@ LEVELS = ["circuits/tone_analog.spice", "circuits/quadrature.spice", "circuits/b
 ENABLE = 2e-6
 STOP = 40e-6
 WINDOW = 15e-6
-ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|singular matrix")
+# A "singular matrix" warning on the first iteration of the operating point is not here,
+# because gmin stepping goes on from it; an operating point that does not converge ends in
+# an Error line or in the transient fallback, which both are.
+ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|transient op started")
 
 
 def deck(header, netlist, code, temperature, supply, logic):

@@ -3,11 +3,13 @@
 from . import waveform
 from .bench import cpu_seconds, main, report, run_log
 
+START_WINDOW = 5e-6
+
 
 def measure(folder):
     log = run_log(folder)
     enable = waveform.log_value(log, "enable_us") * 1e-6
-    t, (node, vcm, filtered, vin) = waveform.read_columns(folder / "pair_tran.txt", 4)
+    t, (node, vcm, filtered, vin, vbias) = waveform.read_columns(folder / "pair_tran.txt", 5)
     stop = t[-1]
     window = stop - 20e-6
     if window <= enable:
@@ -17,6 +19,17 @@ def measure(folder):
     centre = float(node[t >= window].mean())
     f_osc = waveform.frequency(t, node, centre, start=window)
     start, amplitude = waveform.settle_time(t, node, centre, start=enable)
+
+    # start-up transient after enable
+    settled = float(vbias[t >= window].mean())
+    early = enable + START_WINDOW
+    overshoot = waveform.overshoot_pct(t, vbias, settled, enable, early)
+    excursion_i = waveform.excursion(t, node, vcm, enable, early)
+    excursion_bp = waveform.excursion(t, filtered, vcm, enable, early)
+
+    # the .ac's operating point against the end of the transient
+    vbias_op = waveform.log_value(log, "vbias_op")
+    vbias_shift = (vbias_op / settled - 1) * 100
 
     # filter response
     frequencies, (gain,) = waveform.read_columns(folder / "pair_ac.txt", 1)
@@ -40,6 +53,10 @@ def measure(folder):
     report("start_us", start * 1e6)
     report("amp_mv", amplitude * 1e3)
     report("tone_in_mv", tone_in * 1e3)
+    report("vbias_overshoot_pct", overshoot)
+    report("excursion_i_mv", excursion_i * 1e3)
+    report("excursion_bp_mv", excursion_bp * 1e3)
+    report("vbias_op_shift_pct", vbias_shift)
     report("cpu_s", cpu_seconds(log))
 
 

@@ -148,6 +148,37 @@ def quality(frequencies, gains_db):
     return centre, top, centre / (math.exp(high[0]) - math.exp(low[-1]))
 
 
+def _window(t, start, stop):
+    if not t[0] <= start < stop:
+        raise MeasureError("the window must start inside the run and end after it starts")
+    inside = (t >= start) & (t <= stop)
+    if numpy.count_nonzero(inside) < 2:
+        raise MeasureError("the window holds fewer than two points")
+    return inside
+
+
+def overshoot_pct(t, v, settled, start, stop):
+    """Highest point of v over [start, stop] above its settled value, in percent of that value."""
+    t, v = _checked(t, v)
+    if not math.isfinite(settled) or settled <= 0:
+        raise MeasureError("the settled value must be positive")
+    inside = _window(t, start, stop)
+    return float((numpy.max(v[inside]) / settled - 1) * 100)
+
+
+def excursion(t, v, reference, start, stop):
+    """Largest distance of v from reference over [start, stop]; reference is a number or a waveform on t."""
+    t, v = _checked(t, v)
+    if numpy.ndim(reference) == 0:
+        if not math.isfinite(reference):
+            raise MeasureError("the reference is not finite")
+        reference = numpy.full_like(v, reference)
+    else:
+        reference = _checked(t, reference)[1]
+    inside = _window(t, start, stop)
+    return float(numpy.max(numpy.abs(v[inside] - reference[inside])))
+
+
 def worst_deviation_pct(values, reference):
     """Largest deviation of any value from reference, in percent of reference."""
     values = numpy.asarray(values, float)

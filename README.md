@@ -60,7 +60,7 @@ The corners, the mismatch run and the system bench are judged by `make check`. T
 
 ## Blocks
 
-Leaf cells are xschem schematics in `cells/`. The OTA family, the follower, the integrator capacitor and the bias source are written by the scripts in `cells/generate/` from their size tables, and each of those schematics says so. The levels above are SPICE in `circuits/`, and the logic is SystemVerilog in `rtl/`.
+Leaf cells are xschem schematics in `cells/`, edited directly in xschem or as text, with the reason for each size beside its device. The levels above are SPICE in `circuits/`, and the logic is SystemVerilog in `rtl/`.
 
 | Cell | Content |
 |---|---|

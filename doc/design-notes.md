@@ -60,4 +60,20 @@ The system bench simulates the whole IP for 250 us with the trim search in d_cos
 
 ## Timestep too small on the enable input
 
-The drift bench stopped with "timestep too small, trouble with node en" about 0.75 us after the enable edge, at 3.6 V at tt, and at ss_cold and ff_hot in their runs at -20 C and at 27 C. The pair bench stopped the same way at ss_cold, 0.9 us after enable. The en input carries only the gate of the level shifter's inverter, so a 50 fF pin load on en was tried, and the run at 3.6 V still stopped at 2.80 us. In that run node i, parked at 1.83 V, swings to 2.38 V and down to 0.76 V within 0.5 us of enable, so the start of the OTAs after enable is itself violent at the high supply. The cause is not found yet, and the drift bench is left as it failed. A scratch copy of the ss_cold pair run, cut at 9 us, stopped the same way with reltol=1e-3 and with a 1 pF load on en, and ran through with trapezoidal integration in place of Gear. The benches still use Gear, because the change was not run over the other benches and corners before this record.
+The drift bench stopped with "timestep too small, trouble with node en" about 0.75 us after the enable edge, at 3.6 V at tt, and at ss_cold and ff_hot in their runs at -20 C and at 27 C. The pair bench stopped the same way at ss_cold, 0.9 us after enable. The en input carries only the gate of the level shifter's inverter, so a 50 fF pin load on en was tried, and the run at 3.6 V still stopped at 2.80 us. In that run node i, parked at 1.83 V, swings to 2.38 V and down to 0.76 V within 0.5 us of enable, so the start of the OTAs after enable is itself violent at the high supply. The cause is not found yet, and the drift bench is left as it failed. A scratch copy of the ss_cold pair run, cut at 9 us, stopped the same way with reltol=1e-3 and with a 1 pF load on en, and ran through with trapezoidal integration in place of Gear. The benches still use Gear, because the change was not run over the other benches and corners before this record. The cause was the start itself, and its fix is the start sequence of the next note.
+
+## Start sequence after enable
+
+The cause of the stop above was the start itself. The bias source's start-up kick drove vx to the rail and vbias to 1.54 V against its settled 0.99 V at ss_cold, the oscillator's hold switches let go on the same en edge, and the filter's hold switches were dummies, so both integrator nodes swung nearly rail to rail while vbias was still moving. The cell start_delay now orders the start. Two RC ramps, each an rhigh resistor into a cap_cmim charged from vdd through a switch on enb, trip skewed inverters with a latch. The first gives ready, which frees the vx and vbias pull-downs of the bias source; the second, started by ready, gives release, which frees the hold switches of the oscillator and of the filter, whose nodes now sit on vcm until then. The ramps are charged through resistors and not by the core's current, so the kick cannot shorten them, and enb empties both capacitors. Measured in the bias bench (schematic, runs build/bias_tt, build/bias_ss_cold and build/bias_ff_hot): ready 0.70, 0.94 and 0.48 us and release 3.27, 4.41 and 2.20 us after en at tt, ss_cold and ff_hot, against vbias within 1% of its final value 1.69, 1.98 and 1.54 us after en. With it the pair bench runs through at ss_cold and ff_hot (runs build/pair_ss and build/pair_ff): vbias overshoots 1.4% and 3.6%, and node i and the filter's node 1 move at most 48 and 39 mV (ss_cold) and 83 and 56 mV (ff_hot) from vcm in the first 5 us after en.
+
+## Operating point of the pair bench's .ac
+
+Once the filter's holds were driven, the pair bench's .ac at ss_cold and ff_hot gave a falling response with no peak. The operating point of the enabled IP did not converge by gmin or source stepping, and ngspice's fallback, a transient operating point, takes each source at its time-zero value, so en was low and the filter held. The en source now starts the transient from the disabled operating point, and before the .ac a series source raises en to the logic supply and a 30 us transient operating point takes the start sequence in.
+
+## Hold switches disabled
+
+The design review asks for one run of the pair bench with the oscillator's hold switches disabled. A scratch copy of the project with the hold gates of the quadrature oscillator tied off (NMOS gates to vss, PMOS gates to vdd) was run once at tt, outside CI (schematic, run build/pair_holdoff). It stopped with "timestep too small, trouble with node en" 8.76 us into the run, 3.76 us after en and about 0.5 us after release frees the filter, so it gave no start time. With the holds in place the same bench runs through at every corner. The holds stay.
+
+## Drift bench failed on a warning
+
+At ss_cold the drift run at 85 C ran to its end and was then judged failed, because the bench counted every "singular matrix" line as an error. The line was a warning on the first iteration of the operating point, from which gmin stepping went on and converged. The bench now fails on Error lines, on a stopped transient and on ngspice's transient operating point fallback, and no longer on that warning.
