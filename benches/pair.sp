@@ -54,9 +54,12 @@ celectrode electrode vin 10p
 * The .ac measures the filter alone. Before it these resistors tie the oscillator's
 * integrator nodes to vcm, so that the oscillator neither runs beside the filter nor
 * leaves an equilibrium that gmin stepping cannot reach. In the transient they are
-* 1e15 Ohm, 1 fA at a volt.
-rclampi xdut.xosc.ni vcm 1e15
-rclampq xdut.xosc.nq vcm 1e15
+* 1e15 Ohm, 1 fA at a volt. They tie to a bench copy of vcm, so that the oscillator OTAs'
+* offset currents through them do not move vcm itself: tied to vcm, they moved it 8.2 mV
+* at ff_hot.
+eclamp vcm_clamp 0 vcm 0 1
+rclampi xdut.xosc.ni vcm_clamp 1e15
+rclampq xdut.xosc.nq vcm_clamp 1e15
 
 * starting guesses of the enabled operating point
 * Without them, and without the clamp above, gmin and source stepping fail at ss_cold and
@@ -76,9 +79,16 @@ let vl = @vlogic[dc]
 alter ven_ac dc = $&vl
 alter rclampi = 1k
 alter rclampq = 1k
+* Where Newton, gmin and source stepping fail (at ff_hot), ngspice finds the operating point
+* by a transient from zero with every source at its value. vcm settles last, with a time
+* constant of about 16 us, so that transient runs 150 us; the post script compares vcm and
+* vbias at the operating point with the end of the transient above.
+optran 1 1 1 100n 150u 0
 op
 let vbias_op = v(xdut.vbias)
+let vcm_op = v(vcm)
 echo "vbias_op = $&vbias_op"
+echo "vcm_op = $&vcm_op"
 ac dec 400 300k 3meg
 let gain = db(v(xdut.xbp.n1)/v(vin))
 wrdata pair_ac.txt gain

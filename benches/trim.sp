@@ -61,10 +61,15 @@ clp lp_out 0 2p
 
 .control
 set num_threads=1
-save v(xbp.n1) v(vin)
-* The code steps by one each time and the drivers change by alter, with no reset, so that
-* each operating point starts from the one of the code before. From scratch, gmin and
-* source stepping failed at 5 of the 32 codes at ss_cold.
+save v(xbp.n1) v(xbp.n2) v(vin) v(vcm) v(vbias)
+* Newton, gmin and source stepping fail at 5 of the 32 codes at ss_cold and at most codes
+* at ff_hot. There ngspice falls back to a transient from zero with every source at its
+* value (optran). Its slowest part, vcm through its divider and the electrode network,
+* settles with a time constant of about 16 us at ss_cold (10 us, the default, left vcm
+* 370 mV low, 100 us 1.2 mV), so it runs 150 us, and the end of the run checks it against
+* 300 us. Skipping the stepping to save its time stopped the transient with "timestep too
+* small" at tt.
+optran 1 1 1 100n 150u 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let vl = @vlogic[dc]
   let value = $code
@@ -83,6 +88,14 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   wrdata trim_ac_$code gain
   destroy all
 end
+* settling of the operating point at code 31: the 150 us fallback against one of 300 us
+op
+wrdata trim_op_150 v(vcm) v(xbp.n1) v(xbp.n2) v(vbias)
+destroy all
+optran 1 1 1 100n 300u 0
+op
+wrdata trim_op_300 v(vcm) v(xbp.n1) v(xbp.n2) v(vbias)
+destroy all
 rusage time
 .endc
 .end

@@ -97,7 +97,7 @@ Second review
 Review of the first landing
 ---------------------------
 
-The first landed schematic was measured at tt, with short runs at ss_cold and 3.6 V. Findings L5 and L6 stopped the whole-IP bench and are repaired. L2 and L11 are repaired with a start sequence inside the IP. The rest are open and stand in ``signoff/pending`` under their IDs until repaired.
+The first landed schematic was measured at tt, with short runs at ss_cold and 3.6 V. Findings L5 and L6 stopped the whole-IP bench and are repaired. L2 and L11 are repaired with a start sequence inside the IP. L4 and L8 are partly repaired. The rest are open, and every open or partly repaired finding stands in ``signoff/pending`` under its ID until repaired.
 
 .. list-table::
    :header-rows: 1
@@ -126,8 +126,8 @@ The first landed schematic was measured at tt, with short runs at ss_cold and 3.
    * - L4
      - critical
      - The pair bench's .ac runs beside the live oscillator, so f0 reads 1.0555 MHz and Q 3.46 against 1.0665 MHz and 3.16 for the filter alone. Tracking is really 4.81% at tt.
-     - Open. A bench capacitor on the oscillator's integrator nodes for the .ac only, and a check of vbias at the .op against the transient.
-     - not yet: difference of the live and held .ac
+     - Partly repaired. For the .ac only, alter switches 1 kOhm bench resistors from the oscillator's integrator nodes to a bench copy of vcm (1e15 Ohm in the transient), so f0, Q and the small-signal tone figure come from the filter with the oscillator held. The post script fails where vbias at the .ac's operating point differs from the transient's end by more than 1% or vcm by more than 1 mV. The difference to the live .ac is not printed yet.
+     - pair bench at every corner, figures ``f0_mhz``, ``q``, ``vbias_op_shift_pct`` and ``vcm_op_shift_mv``; not yet: difference of the live and held .ac
    * - L5
      - major
      - The system bench spent 1,710 time points a microsecond on the transistor clock buffer and never finished within its 40-minute limit.
@@ -136,7 +136,7 @@ The first landed schematic was measured at tt, with short runs at ss_cold and 3.
    * - L6
      - major
      - The level-shifted code and enable lines carried about 3 fF each, and the run stopped with "timestep too small" at the first code edge.
-     - 30 fF estimated route load on each of the twelve lines in ``tone_analog``.
+     - 30 fF estimated route load on each of the ten code lines, the two enable lines and the four start-up lines in ``tone_analog``, 50 fF on vbias and vcm.
      - system bench at every corner
    * - L7
      - major
@@ -146,7 +146,7 @@ The first landed schematic was measured at tt, with short runs at ss_cold and 3.
    * - L8
      - minor
      - The leaf schematics are device grids joined by pin labels and written by a generator.
-     - Open. Draw each leaf cell by hand and remove the generators. ``start_delay`` is the first drawn one.
+     - Partly repaired. The generators are removed and every schematic is edited directly; ``start_delay`` is drawn by hand. The other leaf cells are still device grids joined by pin labels, to be redrawn with wires in the order the circuit works.
      - not yet: read in xschem
    * - L9
      - major
@@ -162,7 +162,7 @@ The first landed schematic was measured at tt, with short runs at ss_cold and 3.
      - minor
      - A start delay charged by the core's own current runs out during the kick.
      - The delays of ``start_delay`` are charged through resistors from the enable line, not from the core.
-     - bias bench at every corner: release comes 2.20 us after en at ff_hot, where the kick is strongest, against vbias within 1% after 1.54 us
+     - bias bench at every corner: release comes 2.54 us after en at ff_hot, where the kick is strongest, against vbias within 1% after 1.57 us (schematic, run build/bias_ff_hot)
    * - L12
      - minor
      - en raised before vdd has ramped can delay the first oscillator edge past the timeout.

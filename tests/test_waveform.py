@@ -343,3 +343,28 @@ def test_run_log_reads_a_converged_run_and_needs_the_file(tmp_path):
         run_log(tmp_path)
     (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
     assert "completed" in run_log(tmp_path)
+
+
+def test_run_log_takes_a_transient_operating_point_where_the_bench_checks_it(tmp_path):
+    from tone_measure.bench import run_log, transient_ops
+    (tmp_path / "run.log").write_text("Note: Transient op started\nNote: Transient op started\n")
+    assert transient_ops(run_log(tmp_path, transient_op=True)) == 2
+    assert transient_ops("Note: Dynamic gmin stepping completed\n") == 0
+
+
+def test_read_point_takes_the_values_of_one_row(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(" 3.0 1.4997 3.0 0.9846\n")
+    assert waveform.read_point(path, 2) == [1.4997, 0.9846]
+
+
+def test_read_point_refuses_missing_garbled_and_long_files(tmp_path):
+    with pytest.raises(MeasureError):
+        waveform.read_point(tmp_path / "none.txt", 1)
+    cases = {"garbled": "3.0 nan\n", "word": "3.0 x\n", "short": "3.0\n", "rows": "3.0 1.5\n3.0 1.5\n"}
+    for name, text in cases.items():
+        path = tmp_path / name
+        path.write_text(text)
+        with pytest.raises(MeasureError):
+            waveform.read_point(path, 1)
+

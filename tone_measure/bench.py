@@ -16,17 +16,22 @@ def run_folder():
     return folder
 
 
-def run_log(folder):
-    """The ngspice log of the run; a run whose operating point is ngspice's transient
-    fallback started from its sources' time-zero values, not from a converged solution,
-    and is refused."""
+def run_log(folder, transient_op=False):
+    """The ngspice log of the run. An operating point from ngspice's transient fallback is
+    the end of a transient, not a converged solution, so a run that used one is refused
+    unless the bench checks that transient's settling itself (transient_op=True)."""
     path = folder / "run.log"
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     text = path.read_text(errors="replace")
-    if "Transient op started" in text:
+    if "Transient op started" in text and not transient_op:
         raise MeasureError("an operating point is ngspice's transient fallback, not a converged solution")
     return text
+
+
+def transient_ops(log):
+    """How many operating points of a run came from ngspice's transient fallback."""
+    return log.count("Transient op started")
 
 
 def cpu_seconds(log):

@@ -1,13 +1,17 @@
 """Pair bench figures: oscillator against filter"""
 
 from . import waveform
-from .bench import cpu_seconds, main, report, run_log
+from .bench import cpu_seconds, main, report, run_log, transient_ops
 
 START_WINDOW = 5e-6
+# The .ac's operating point must be the running IP that the transient ends in: vbias within
+# 1% and vcm within 1 mV of their values over the transient's last 20 us.
+VBIAS_OP_PCT = 1.0
+VCM_OP_V = 1e-3
 
 
 def measure(folder):
-    log = run_log(folder)
+    log = run_log(folder, transient_op=True)
     enable = waveform.log_value(log, "enable_us") * 1e-6
     t, (node, vcm, filtered, vin, vbias) = waveform.read_columns(folder / "pair_tran.txt", 5)
     stop = t[-1]
@@ -30,6 +34,9 @@ def measure(folder):
     # the .ac's operating point against the end of the transient
     vbias_op = waveform.log_value(log, "vbias_op")
     vbias_shift = (vbias_op / settled - 1) * 100
+    vcm_shift = waveform.log_value(log, "vcm_op") - float(vcm[t >= window].mean())
+    if abs(vbias_shift) > VBIAS_OP_PCT or abs(vcm_shift) > VCM_OP_V:
+        raise waveform.MeasureError(f"the .ac's operating point is not the running IP: vbias {vbias_shift:.3g}%, vcm {vcm_shift * 1e3:.3g} mV off the transient")
 
     # filter response
     frequencies, (gain,) = waveform.read_columns(folder / "pair_ac.txt", 1)
@@ -57,6 +64,8 @@ def measure(folder):
     report("excursion_i_mv", excursion_i * 1e3)
     report("excursion_bp_mv", excursion_bp * 1e3)
     report("vbias_op_shift_pct", vbias_shift)
+    report("vcm_op_shift_mv", vcm_shift * 1e3)
+    report("transient_ops", transient_ops(log))
     report("cpu_s", cpu_seconds(log))
 
 

@@ -38,6 +38,23 @@ def read_columns(path, count):
     return x, [table[:, 2 * index + 1] for index in range(count)]
 
 
+def read_point(path, count):
+    """Read an ngspice wrdata file of an operating point: one row of count x and y pairs."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    rows = [line.split() for line in path.read_text().splitlines() if line.split()]
+    if len(rows) != 1 or len(rows[0]) != 2 * count:
+        raise MeasureError(f"{path}: expected one row of {2 * count} columns")
+    try:
+        values = [float(word) for word in rows[0]]
+    except ValueError:
+        raise MeasureError(f"{path}: not a number in {' '.join(rows[0])[:60]!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return values[1::2]
+
+
 def _checked(t, v):
     t, v = numpy.asarray(t, float), numpy.asarray(v, float)
     if t.shape != v.shape or t.ndim != 1 or len(t) < 3:

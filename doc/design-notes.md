@@ -58,21 +58,29 @@ The first pair run, with about 1300 PSP devices, spent 48 of its 89 seconds for 
 
 The system bench simulates the whole IP for 250 us with the trim search in d_cosim. A first 15 us piece of it, with the 16 MHz reference passing a transistor-level sg13g2_buf_1, had not finished after 4 minutes, so the whole run does not end within the bench's 40-minute limit. A digital reference clock (an XSPICE d_osc straight into the logic) was tried in its place and stopped after 31 ns with "timestep too small" on the level-shifted code line c1, where the code drivers first switch. Both are open. The next steps are realistic route loads on the level-shifted code and enable lines (3 fF is drawn inside the level shifter, against some 50 fF of route to nine OTAs), and a reference clock path that does not force sub-nanosecond steps 32 times a microsecond.
 
+The fix has three parts. The 16 MHz PULSE source, with its 2 ns edges, now drives the logic's input bridge straight through its 100 Ohm source resistor and a 10 fF pin load, in place of the transistor buffer; in tone_analog each level-shifted enable and code line and each start-up line carries a 30 fF route load, and vbias and vcm 50 fF; and the bench sets xtrtol=7, the usual truncation tolerance. The same 15 us piece then took 95 CPU s against 523, and the whole search runs through: at tt in about 1,440 CPU s (system bench, schematic, run build/run_system_tt3: code 13, 1.0052 MHz after the search, 94.4 uA).
+
 ## Timestep too small on the enable input
 
 The drift bench stopped with "timestep too small, trouble with node en" about 0.75 us after the enable edge, at 3.6 V at tt, and at ss_cold and ff_hot in their runs at -20 C and at 27 C. The pair bench stopped the same way at ss_cold, 0.9 us after enable. The en input carries only the gate of the level shifter's inverter, so a 50 fF pin load on en was tried, and the run at 3.6 V still stopped at 2.80 us. In that run node i, parked at 1.83 V, swings to 2.38 V and down to 0.76 V within 0.5 us of enable, so the start of the OTAs after enable is itself violent at the high supply. The cause is not found yet, and the drift bench is left as it failed. A scratch copy of the ss_cold pair run, cut at 9 us, stopped the same way with reltol=1e-3 and with a 1 pF load on en, and ran through with trapezoidal integration in place of Gear. The benches still use Gear, because the change was not run over the other benches and corners before this record. The cause was the start itself, and its fix is the start sequence of the next note.
 
 ## Start sequence after enable
 
-The cause of the stop above was the start itself. The bias source's start-up kick drove vx to the rail and vbias to 1.54 V against its settled 0.99 V at ss_cold, the oscillator's hold switches let go on the same en edge, and the filter's hold switches were dummies, so both integrator nodes swung nearly rail to rail while vbias was still moving. The cell start_delay now orders the start. Two RC ramps, each an rhigh resistor into a cap_cmim charged from vdd through a switch on enb, trip skewed inverters with a latch. The first gives ready, which frees the vx and vbias pull-downs of the bias source; the second, started by ready, gives release, which frees the hold switches of the oscillator and of the filter, whose nodes now sit on vcm until then. The ramps are charged through resistors and not by the core's current, so the kick cannot shorten them, and enb empties both capacitors. Measured in the bias bench (schematic, runs build/bias_tt, build/bias_ss_cold and build/bias_ff_hot): ready 0.70, 0.94 and 0.48 us and release 3.27, 4.41 and 2.20 us after en at tt, ss_cold and ff_hot, against vbias within 1% of its final value 1.69, 1.98 and 1.54 us after en. With it the pair bench runs through at ss_cold and ff_hot (runs build/pair_ss and build/pair_ff): vbias overshoots 1.4% and 3.6%, and node i and the filter's node 1 move at most 48 and 39 mV (ss_cold) and 83 and 56 mV (ff_hot) from vcm in the first 5 us after en.
+The cause of the stop above was the start itself. The bias source's start-up kick drove vx to the rail and vbias to 1.54 V against its settled 0.99 V at ss_cold, the oscillator's hold switches let go on the same en edge, and the filter's hold switches were dummies, so both integrator nodes swung nearly rail to rail while vbias was still moving. The cell start_delay now orders the start, and the filter's holds are real and driven like the oscillator's, so both pairs of nodes wait on vcm.
+
+start_delay has two equal stages. While en is low, a PMOS switch holds the lower plate of a cap_cmim at vdd, so the capacitor is empty. When en rises, that switch opens and an NMOS switch lets an rhigh resistor discharge the plate towards vss. A sense inverter with a weak, long PMOS trips when the plate falls near an NMOS threshold, and a weak PMOS on its input latches it. The first stage gives ready, which frees the vx and vbias pull-downs of the bias source; the second, started by ready, gives release, which frees the hold switches of the oscillator and of the filter. The delays run through resistors, not from the core's current, so the kick cannot shorten them (L11), and a disable empties both capacitors. A first version charged the plates up from vss through the resistors; with it the enabled operating point of the pair bench's .ac did not converge at ss_cold even with node guesses, and the falling version replaced it (next note).
+
+Measured in the bias bench (schematic, runs build/bias_tt, build/bias_ss_cold and build/bias_ff_hot): ready 0.80, 1.07 and 0.55 us and release 3.75, 5.03 and 2.54 us after en at tt, ss_cold and ff_hot, against vbias within 1% of its final value 1.77, 2.09 and 1.57 us after en. In the pair bench (schematic, runs build/pair_tt and build/pair_ss_cold) vbias overshoots 1.77% and 1.21%, and node i and the filter's node 1 move at most 51.6 and 44.1 mV (tt) and 47.8 and 21.7 mV (ss_cold) from vcm in the first 5 us after en.
 
 ## Operating point of the pair bench's .ac
 
-Once the filter's holds were driven, the pair bench's .ac at ss_cold and ff_hot gave a falling response with no peak. The operating point of the enabled IP did not converge by gmin or source stepping, and ngspice's fallback, a transient operating point, takes each source at its time-zero value, so en was low and the filter held. The en source now starts the transient from the disabled operating point, and before the .ac a series source raises en to the logic supply and a 30 us transient operating point takes the start sequence in.
+Once the filter's holds were driven, the pair bench's .ac at ss_cold and ff_hot gave a falling response with no peak. The operating point of the enabled IP did not converge by gmin or source stepping, and ngspice's fallback, a transient operating point, ran only 10 us from zero, which left the IP still starting. Node guesses (.nodeset) of the enable, ready and release lines, vbias, vcm and the integrator nodes were not enough with the rising start ramps, nor for the quadrature oscillator alone, whose equilibrium is unstable. Three changes made it converge: the falling start ramps of the note above; 1 kOhm bench resistors, switched in by alter for the .ac only (1e15 Ohm in the transient), that tie the oscillator's integrator nodes to vcm, so that the .ac measures the filter with the oscillator held (L4); and the node guesses. Tied to vcm itself, the resistors carried the oscillator OTAs' offset currents into it and moved it 8.2 mV at ff_hot (run build/pair_ff_hot, before its rerun), so they now tie to a bench copy of vcm, a unity voltage-controlled source. The post script now fails where vbias at the .ac's operating point differs from the transient's end by more than 1%, or vcm by more than 1 mV.
+
+At ff_hot the .ac's operating point still fell back to the transient (run build/pair_ff_hot, before its rerun). The trim bench met the same at ss_cold at 5 of its 32 codes (12, 20, 24, 28 and 31), where the 10 us transient left vcm 370 mV low and the filter's response 15 dB down. Neither the bias source's internal nodes nor the level-shifted code lines as node guesses helped, nor did a larger iteration limit or a larger shunt conductance on every node (scratch runs at ss_cold code 12 and ff_hot code 5; rshunt=1e9 converged but moved vcm by 31 mV). The slowest part of that transient is vcm, through its divider and the electrode network, with a time constant of about 16 us at ss_cold (a 100 us transient left vcm 1.2 mV low) and 7 us at ff_hot. The pair bench now lets that transient run 150 us (optran) and keeps its check against the end of its own transient. In the trim bench with the same setting, at ff_hot gmin and source stepping failed at nearly every code before the transient, about 100 s a code on the loaded machine, and the run had done 12 codes when its 20-minute limit stopped it (run build/trim_ff). Where the transient followed a failed gmin stepping without source stepping, it stopped with "timestep too small". Skipping Newton, gmin and source stepping to save that time gave the same filter response at ff_hot codes 0 and 5 as the converged and fallback solutions, to 0.01 dB, in about 12 CPU s a code, but at tt the transient from zero stopped with "timestep too small" on a code line (scratch runs). The trim bench therefore keeps the stepping before its 150 us fallback, runs the .ac only once a code, and at the end runs code 31's operating point for 150 and 300 us of fallback and fails where vcm differs by more than 1 mV. Its limit was raised to 40 minutes. Both benches print how many operating points came from a transient (transient_ops). Every other bench still refuses one.
 
 ## Hold switches disabled
 
-The design review asks for one run of the pair bench with the oscillator's hold switches disabled. A scratch copy of the project with the hold gates of the quadrature oscillator tied off (NMOS gates to vss, PMOS gates to vdd) was run once at tt, outside CI (schematic, run build/pair_holdoff). It stopped with "timestep too small, trouble with node en" 8.76 us into the run, 3.76 us after en and about 0.5 us after release frees the filter, so it gave no start time. With the holds in place the same bench runs through at every corner. The holds stay.
+The design review asks for one run of the pair bench with the oscillator's hold switches disabled. A scratch copy of the project with the hold gates of the quadrature oscillator tied off (NMOS gates to vss, PMOS gates to vdd) was run once at tt, outside CI (schematic, run build/pair_holdoff). It stopped with "timestep too small, trouble with node en" 8.76 us into the run, 3.76 us after en and about 0.5 us after release frees the filter, so it gave no start time. With the holds in place the same bench runs through at every corner (schematic, runs build/pair_tt, build/pair_ss_cold and build/pair_ff_hot). The holds stay.
 
 ## Drift bench failed on a warning
 
