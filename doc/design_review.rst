@@ -19,7 +19,7 @@ First review
      - critical
      - At gm/Id near 10, gm grows only as about I^0.6, so a linear tail code either misses the range or has a 2.7% step at code 0, and a die 18% slow trims only to 0.971 MHz.
      - Segmented OTA. Every code step switches whole input-pair units with their own tails at one current density, so gm = (52 + code) gm_step in any inversion.
-     - trim bench at every corner, rows ``trim_reach_low``, ``trim_reach_high`` and ``trim_step``
+     - trim bench at every corner, rows ``trim_reach_low``, ``trim_reach_high`` and ``trim_step``; at ff_hot the bench gives no figures yet, because ngspice finds no operating point of the filter at 8 codes (design notes)
    * - F2
      - critical
      - An oscillation of 100 to 200 mV compresses the integrators by 3 to 12%, so the oscillator runs 5 to 10% below the small-signal f0 and tracking and tone loss fail.
@@ -39,7 +39,7 @@ First review
      - major
      - The untrimmed spread with 10% cap_cmim corners can pass the trim reach, because a tail gated by an absolute voltage moves 5 to 10% for each 10 mV that vbias misses the tail's Vth.
      - vx is made by two stacked diode-connected devices of the tails' own type, so vbias follows the tail Vth to first order; a spread budget by contributor.
-     - trim bench rows ``trim_reach_low`` and ``trim_reach_high`` at every corner; the crossings of passives against transistors (*later*)
+     - trim bench rows ``trim_reach_low`` and ``trim_reach_high`` at every corner (no figures at ff_hot yet); the crossings of passives against transistors (*later*)
    * - F6
      - major
      - A 10 mV vbias budget over 3.0 to 3.6 V moves the frequency by 2 to 10%.

@@ -5,17 +5,21 @@ The tone IP is a 1.00 MHz quadrature sine source and a matched bandpass receive 
 Every OTA tail is gated by one voltage, vbias, from an all-MOS temperature-dependent source. vbias rises with temperature, so tail current rises as mobility falls and gm stays flat from -20 to 85 C without retrimming. Process spread is removed once, at enable, by a 5-bit tail code shared by all OTAs. A successive-approximation search in SystemVerilog sets the code by counting 16 oscillator cycles against the 16 MHz reference.
 
 ```
-   en ─► level_shifter ─► en_hv ─┬─► bias_source ─► vbias, vcm ─┬──────────────┐
-                                 │                               ▼              ▼
-                                 └─ hold release ─► quadrature oscillator   bandpass filter ◄─ vin
-                                                    (4 OTAs, 2 x 4 pF)      (4 OTAs, 2 x 4 pF)
-                   code_hv[4:0] ──────────────────────┴──────────────────────┘   │      │
-                        ▲              followers ─► osc_i, osc_q          followers ─► bp_out, lp_out
-              level_shifter x5              │
-                        │               comparator (hysteretic) ─► osc_clk (1.2 V)
+   en ─► level_shifter ─► en_hv ─┬──────────────────────────────► bias_source ─► vbias, vcm ─┬──────────────┐
+                                 └─► start_delay ─► ready ──────────────┘                    │              │
+                                          └───────► release (holds) ─────────────────────────┤              │
+                                                                                             ▼              ▼
+                                                                             quadrature oscillator   bandpass filter ◄─ vin
+                                                                             (4 OTAs, 2 x 4 pF)      (4 OTAs, 2 x 4 pF)
+                   code_hv[4:0] ─────────────────────────────────────────────────────┴──────────────┘   │      │
+                        ▲                                  followers ─► osc_i, osc_q          followers ─► bp_out, lp_out
+              level_shifter x5                                      │
+                        │                           comparator (hysteretic) ─► osc_clk (1.2 V)
    clk_ref ─► trim_search (SystemVerilog, sg13g2_stdcell) ◄──────────┘
               code[4:0], done, error (1.2 V)
 ```
+
+At enable, start_delay orders the start: ready frees the bias source's vx and vbias pull-downs (0.80 us after en at tt), and release (3.75 us after en) frees the hold switches that park the oscillator's and the filter's integrator nodes on vcm (bias bench, schematic, run build/bias_tt). Both delays run from resistors and capacitors of the kit and are reset by the disable.
 
 ## Getting started
 
@@ -33,30 +37,41 @@ CI runs `.ci/run`, which installs what it uses, prints `signoff/pending` and cal
 
 ## Results at typical
 
-Every figure below is from the schematic (leaf cells netlisted from xschem with estimated wire loads), at tt, 27 C, 3.3 V and code 14 unless stated, from one `signoff sim signoff/tone.toml BENCH --corner tt --samples 0` run of the bench named. No layout exists yet, so no figure is extracted, and the Verilog-A model is not built, so none comes from a model.
+Every figure below is from the schematic (leaf cells netlisted from xschem with estimated wire loads), at tt, 27 C, 3.3 V, from one `signoff sim signoff/tone.toml BENCH --corner tt --samples 0 --out build/RUN` run of the bench named, on the circuit of this commit; the pair, step, trim and bias figures are at code 14. No layout exists yet, so no figure is extracted, and the Verilog-A model is not built, so none comes from a model.
 
-| Figure | Value | Limit | Bench |
+| Figure | Value | Limit | Bench, run |
 |---|---|---|---|
-| Oscillator frequency, code 14 | 1.015 MHz | | pair |
-| Filter f0, small signal | 1.056 MHz | | pair |
-| Oscillator against filter f0 | 3.84% | at most 4% | pair |
-| Filter Q | 3.46 | 2.25 to 3.75 | pair |
-| Tone through the filter below its peak (transient) | 0.21 dB | at most 0.5 dB | pair |
-| Tone below the peak, small signal | 0.54 dB | | pair |
-| Oscillator at 90% of its amplitude after enable | 29.0 us | at most 50 us | pair |
-| Oscillation amplitude on node i | 59 mV | | pair |
-| Filter ringing 10 us after a 20 mV step | 0.14% | at most 1% | step |
-| Filter f0 at code 0 and code 31 | 0.846 and 1.333 MHz | at most 0.975, at least 1.025 MHz | trim |
-| Largest step between codes | 1.90% | under 2% | trim |
-| vbias start-up (power-up and enable) | 6.6 us | at most 20 us | bias |
-| vbias from 3.0 to 3.6 V | 0.71 mV | at most 2 mV | bias |
-| Integrator OTA compression at 80 mV | 2.0% | at most 1% | compression |
-| Trim search, worst final error over 28 model dies | 0.85% | at most 2.5% | logic (Icarus) |
-| Unknown outputs after reset | 0 | 0 | logic (Icarus) |
-| Routed logic, setup and hold slack, slow and fast | 9.72, 0.35, 9.89, 0.11 ns | at least 0 | flow |
-| Routing violations | 0 | 0 | flow |
+| Oscillator before the search, code 14 | 1.0228 MHz | | system, build/system_tt |
+| Oscillator after the search | 0.9905 MHz, code 12 | 0.975 to 1.025 MHz | system, build/system_tt |
+| Frequency error after the search | 0.95% | at most 2.5% | system, build/system_tt |
+| Search time after enable | 135.6 us | | system, build/system_tt |
+| Supply current, running, after done | 93.3 uA | at most 130 uA | system, build/system_tt |
+| Oscillator frequency, code 14 | 1.0152 MHz | | pair, build/pair_tt |
+| Filter f0, small signal, oscillator held | 1.0665 MHz | | pair, build/pair_tt |
+| Oscillator against filter f0 | 4.81% (missed) | at most 4% | pair, build/pair_tt |
+| Filter Q | 3.16 | 2.25 to 3.75 | pair, build/pair_tt |
+| Tone through the filter below its small-signal peak (transient) | -0.24 dB | at most 0.5 dB | pair, build/pair_tt |
+| Tone below the peak, small signal | 0.41 dB | | pair, build/pair_tt |
+| Oscillator at 90% of its amplitude after enable | 29.3 us | at most 50 us | pair, build/pair_tt |
+| Oscillation amplitude on node i | 59.8 mV | | pair, build/pair_tt |
+| vbias overshoot after enable | 1.78% | | pair, build/pair_tt |
+| Largest move of node i and filter node 1 from vcm, first 5 us after enable | 51.6 and 44.1 mV | | pair, build/pair_tt |
+| Filter ringing 10 us after a 20 mV step | 0.12% | at most 1% | step, build/step_tt |
+| Filter f0 at code 0 and code 31 | 0.846 and 1.333 MHz | at most 0.975, at least 1.025 MHz | trim, build/trim_tt |
+| Largest step between codes | 1.90% | under 2% | trim, build/trim_tt |
+| vbias start-up (power-up and enable) | 6.56 us | at most 20 us | bias, build/bias_tt |
+| vbias from 3.0 to 3.6 V | 0.71 mV | at most 2 mV | bias, build/bias_tt |
+| Frequency drift, -20 to 85 C, code 13 held | 1.58% | at most 5% | drift, build/drift_tt |
+| Frequency change, 3.0 to 3.6 V, code held | 1.85% | at most 2% | drift, build/drift_tt |
+| Integrator OTA compression at 80 mV | 2.0% (missed) | at most 1% | compression, build/compression_tt |
+| Trim search, worst final error over 28 model dies | 0.85% | at most 2.5% | logic (Icarus), build/logic_run |
+| Unknown outputs after reset | 0 | 0 | logic (Icarus), build/logic_run |
+| Routed logic, setup and hold slack, slow and fast | 9.72, 0.345, 9.887, 0.114 ns | at least 0 | flow, build/flow_run |
+| Routing violations | 0 | 0 | flow, build/flow_run |
 
-The corners, the mismatch run and the system bench are judged by `make check`. The system bench, the whole IP with its search in d_cosim, does not yet finish within its time limit, so the search has not been shown trimming the transistor oscillator, and no supply current of the whole IP is measured yet. The drift bench stops with a convergence failure at 3.6 V and at the slow and fast corners. At tt it found code 13 nearest 1.00 MHz (1.0038 MHz) and 0.9890 and 0.9878 MHz at -20 and 85 C with the code held, a drift of 1.6%. What is not met yet is listed, with its reason, in `signoff/pending`.
+The tone figure is negative: the 46 mV tone passes the filter 0.24 dB above the filter's small-signal peak gain. Its cause is not taken apart yet.
+
+At the other corners (schematic, runs named by bench and corner): the system bench trims ff_hot from 1.169 to 0.9927 MHz (0.73%, code 4) and, at 27 C and 3.3 V, from 1.179 to 1.0012 MHz (runs build/system_ff); at ss_cold it trims from 0.8707 to 0.9983 MHz (0.17%, code 24) and, at 27 C and 3.3 V, from 0.8941 to 0.9969 MHz (0.31%, code 22) (runs build/system_ss). Tracking is 4.31% at ss_cold and 5.61% at ff_hot (runs build/pair_ss_cold, build/pair_ff_hot), the drift is 1.58% and 1.69% and the supply change 1.95% and 1.82% at ss_cold and ff_hot (build/drift_ss, build/drift_ff), the trim reach is 0.717 to 1.130 MHz at ss_cold with a largest step of 1.89% (build/trim_ss_cold) while at ff_hot ngspice finds no operating point of the filter at 8 of the 32 codes, so the trim bench gives no figures there (build/trim_ff_hot, see the design notes), and the filter rings 1.19% at ss_cold (build/step_ss_cold), over its limit. `make check` judges every corner and the ten-sample mismatch run, and what is not met yet is listed with its reason in `signoff/pending`.
 
 ## Blocks
 
@@ -64,7 +79,8 @@ Leaf cells are xschem schematics in `cells/`, edited directly in xschem or as te
 
 | Cell | Content |
 |---|---|
-| bias_source | PMOS self-cascode reference, cascoded copy into two stacked tail-type diodes (vx), follower M12 and diode M13 making vbias; vcm and vstart from an rhigh divider; start-up and power-down on en |
+| bias_source | PMOS self-cascode reference, cascoded copy into two stacked tail-type diodes (vx), follower M12 and diode M13 making vbias; vcm and vstart from an rhigh divider; start-up and power-down on en, vx and vbias held down until ready |
+| start_delay | two equal stages, each an rhigh resistor discharging a cap_cmim that the disable resets, a sense inverter with a weak latch: ready after about 0.8 us, then release after about 3.7 us (tt) |
 | ota | segmented NMOS pair, 13 base units and segments of 4, 2, 1, 1/2 and 1/4 units with their own tails, one unit worth four code steps; cascoded 1:1 mirrors |
 | ota_damping | the ota's input stage with 3:1 output mirrors |
 | ota_negative | the same code scheme in weak inversion, gm about 1.2 times ota_damping's, which limits the amplitude |
@@ -72,9 +88,9 @@ Leaf cells are xschem schematics in `cells/`, edited directly in xschem or as te
 | integrator_cap | 4.0 pF cap_cmim with a 900 Ohm rppd in series for phase lead |
 | level_shifter | 1.2 V to vdd, cross-coupled sg13_hv PMOS with sg13_hv pull-downs |
 | comparator | hysteretic PMOS-input comparator with a level-down latch onto vdd_logic |
-| bandpass | gm1 and gm2 (ota_damping, gain 1), gm3 and gm4 (ota), a dummy ota_negative input and dummy hold switches on node 1 |
-| quadrature | gmQ (ota_negative), gm2, gm3 and gm4, hold switches that park node i 30 mV above vcm while en is low |
-| tone_analog | all of the above with the level shifters, the vin bias resistor and the squarer |
+| bandpass | gm1 and gm2 (ota_damping, gain 1), gm3 and gm4 (ota), a dummy ota_negative input on node 1, hold switches on both nodes that park them on vcm until release |
+| quadrature | gmQ (ota_negative), gm2, gm3 and gm4, hold switches that park node i on vstart, about 30 mV above vcm, and node q on vcm until release |
+| tone_analog | all of the above with the level shifters, the vin bias resistor, the squarer and route loads on vbias, vcm and the enable, start-up and code lines |
 | trim_search | synchronisers, counters, successive approximation, timeout (274 cells after synthesis) |
 
 ## Ports
@@ -98,19 +114,19 @@ vcm is an unbuffered divider. An external coupling capacitor on vin much larger 
 
 ## CI
 
-`make check` runs the pytest suite, the logic benches and `signoff run signoff/tone.toml`, which runs every bench at tt, ss_cold and ff_hot, the ten-sample mismatch run and the planted faults. The table gives each bench's runs and the CPU seconds of one run at tt, from `signoff sim` runs while the machine was shared. With the system bench this is well over the ceiling of 180 CPU-minutes, which is not met yet. One whole `.ci/run` in a clean clone on 8 cores spent 3522 s in the specification check, most of it in the five system runs that each stop at their 40-minute limit.
+`make check` runs the pytest suite, the logic benches and `signoff run signoff/tone.toml`, which runs every bench at tt, ss_cold and ff_hot, the system bench also at 27 C and 3.3 V in the slow and fast processes, the ten-sample mismatch run of the pair bench and the planted faults. The table gives each bench's runs and the CPU seconds that its runs printed (`cpu_s`) in the `signoff sim` runs named in the results above, made with six to eight runs sharing the machine's 8 cores. With the ten mismatch samples taken at about 320 CPU s each, the sum is about 280 CPU-minutes before the faults and the flow. That is over the plan's ceiling of 180 CPU-minutes, which is not met yet and stands in `signoff/pending`.
 
-| Bench | Runs | CPU s a run (tt) |
+| Bench | Runs | CPU s a run |
 |---|---|---|
-| system | 5 | over 2400 (does not finish) |
-| pair | 13 | 296 |
-| drift | 3 | about 180 a transient, 5 to 7 transients |
-| step | 3 | 24 |
-| bias | 3, and 3 with the bias fault | 6 |
-| trim | 3 | 2 |
-| compression | 3 | 12 |
-| logic | 1, and 1 with the logic fault | 0.6 |
-| flow | 1 | about 180 |
+| system | 5 | 1799 (tt), 1797 and 1772 (ss_cold, and at 27 C and 3.3 V), 1487 and 1533 (ff_hot, and at 27 C and 3.3 V) |
+| pair | 13 | 318 (tt), 305 (ss_cold), 447 (ff_hot) |
+| drift | 3 | 877 (tt), 797 (ss_cold), 906 (ff_hot) |
+| trim | 3 | 111 (tt), 241 (ss_cold), 932 (ff_hot, where it stops at 8 codes) |
+| step | 3 | 26, 24, 19 |
+| bias | 3, and 3 with the bias fault | 12, 10, 9 |
+| compression | 3 | 15, 16, 13 |
+| logic | 1, and 1 with the logic fault | under 1 |
+| flow | 1 | prints no CPU figure; 266 s of wall time |
 
 ## Documents
 
