@@ -76,7 +76,7 @@ Measured in the bias bench (schematic, runs build/bias_tt, build/bias_ss_cold an
 
 Once the filter's holds were driven, the pair bench's .ac at ss_cold and ff_hot gave a falling response with no peak. The operating point of the enabled IP did not converge by gmin or source stepping, and ngspice's fallback, a transient operating point, ran only 10 us from zero, which left the IP still starting. Node guesses (.nodeset) of the enable, ready and release lines, vbias, vcm and the integrator nodes were not enough with the rising start ramps, nor for the quadrature oscillator alone, whose equilibrium is unstable. Three changes made it converge: the falling start ramps of the note above; 1 kOhm bench resistors, switched in by alter for the .ac only (1e15 Ohm in the transient), that tie the oscillator's integrator nodes to vcm, so that the .ac measures the filter with the oscillator held (L4); and the node guesses. Tied to vcm itself, the resistors carried the oscillator OTAs' offset currents into it and moved it 8.2 mV at ff_hot (run build/pair_ff_hot, before its rerun), so they now tie to a bench copy of vcm, a unity voltage-controlled source. The post script now fails where vbias at the .ac's operating point differs from the transient's end by more than 1%, or vcm by more than 1 mV.
 
-At ff_hot the .ac's operating point still fell back to the transient (run build/pair_ff_hot, before its rerun). The trim bench met the same at ss_cold at 5 of its 32 codes (12, 20, 24, 28 and 31), where the 10 us transient left vcm 370 mV low and the filter's response 15 dB down. Neither the bias source's internal nodes nor the level-shifted code lines as node guesses helped, nor did a larger iteration limit or a larger shunt conductance on every node (scratch runs at ss_cold code 12 and ff_hot code 5; rshunt=1e9 converged but moved vcm by 31 mV). The slowest part of that transient is vcm, through its divider and the electrode network, with a time constant of about 16 us at ss_cold (a 100 us transient left vcm 1.2 mV low) and 7 us at ff_hot. The pair bench now lets that transient run 150 us (optran) and keeps its check against the end of its own transient. In the trim bench with the same setting, at ff_hot gmin and source stepping failed at nearly every code before the transient, about 100 s a code on the loaded machine, and the run had done 12 codes when its 20-minute limit stopped it (run build/trim_ff). Where the transient followed a failed gmin stepping without source stepping, it stopped with "timestep too small". Skipping Newton, gmin and source stepping to save that time gave the same filter response at ff_hot codes 0 and 5 as the converged and fallback solutions, to 0.01 dB, in about 12 CPU s a code, but at tt the transient from zero stopped with "timestep too small" on a code line (scratch runs). The trim bench therefore keeps the stepping before its 150 us fallback, runs the .ac only once a code, and at the end runs code 31's operating point for 150 and 300 us of fallback and fails where vcm differs by more than 1 mV. Its limit was raised to 40 minutes. At ff_hot that is still not enough: the fallback stops with "timestep too small" at 8 of the 32 codes (4, 10, 12, 14, 16, 18, 20 and 30; run build/trim_ff_hot, 932 CPU s), so the trim bench gives no figures there. Settings tried on the failing codes in scratch runs, each recorded here: a 20 us or 5 us supply ramp in the fallback (no stop at ff_hot codes 4 and 10, but a stop at ss_cold code 12); a 50 ns or 20 ns largest step (a stop at one of ff_hot codes 4 and 10); gmin stepping in factors of 2 (converged at ff_hot codes 4, 10, 12 and 14 alone, but in the whole bench it left 5 fallbacks at tt and stops at ss_cold and ff_hot); trapezoidal integration in the fallback (a stop at one of ss_cold codes 12, 20 and 24, and at three of ff_hot codes 4, 10, 12 and 14). The trim rows stay pending at ff_hot with the figures of tt and ss_cold. Both benches print how many operating points came from a transient (transient_ops). Every other bench still refuses one.
+At ff_hot the .ac's operating point still fell back to the transient (run build/pair_ff_hot, before its rerun). The trim bench met the same at ss_cold at 5 of its 32 codes (12, 20, 24, 28 and 31), where the 10 us transient left vcm 370 mV low and the filter's response 15 dB down. Neither the bias source's internal nodes nor the level-shifted code lines as node guesses helped, nor did a larger iteration limit or a larger shunt conductance on every node (scratch runs at ss_cold code 12 and ff_hot code 5; rshunt=1e9 converged but moved vcm by 31 mV). The slowest part of that transient is vcm, through its divider and the electrode network, with a time constant of about 16 us at ss_cold (a 100 us transient left vcm 1.2 mV low) and 7 us at ff_hot. The pair bench now lets that transient run 150 us (optran) and keeps its check against the end of its own transient. In the trim bench with the same setting, at ff_hot gmin and source stepping failed at nearly every code before the transient, about 100 s a code on the loaded machine, and the run had done 12 codes when its 20-minute limit stopped it (run build/trim_ff). Where the transient followed a failed gmin stepping without source stepping, it stopped with "timestep too small". Skipping Newton, gmin and source stepping to save that time gave the same filter response at ff_hot codes 0 and 5 as the converged and fallback solutions, to 0.01 dB, in about 12 CPU s a code, but at tt the transient from zero stopped with "timestep too small" on a code line (scratch runs). The trim bench therefore keeps the stepping before its 150 us fallback, runs the .ac only once a code, and at the end runs code 31's operating point for 150 and 300 us of fallback and fails where vcm differs by more than 1 mV. Its limit was raised to 40 minutes. At ff_hot that is still not enough: the fallback stops with "timestep too small" at 8 of the 32 codes (4, 10, 12, 14, 16, 18, 20 and 30; run build/trim_ff_hot, 932 CPU s), so the trim bench gives no figures there. Settings tried on the failing codes in scratch runs, each recorded here: a 20 us or 5 us supply ramp in the fallback (no stop at ff_hot codes 4 and 10, but a stop at ss_cold code 12); a 50 ns or 20 ns largest step (a stop at one of ff_hot codes 4 and 10); gmin stepping in factors of 2 (converged at ff_hot codes 4, 10, 12 and 14 alone, but in the whole bench it left 5 fallbacks at tt and stops at ss_cold and ff_hot); trapezoidal integration in the fallback (a stop at one of ss_cold codes 12, 20 and 24, and at three of ff_hot codes 4, 10, 12 and 14). A trim bench without an operating point per code was also tried: one 276 us transient that steps the code every 8 us together with a 10 mV input step, reading f0 from the filter's ringing after each step (164 CPU s at tt, run build/trimx_tt). A fit of two poles read 0.40 to 0.56 MHz, because a slow settling near 0.1 MHz lies under the 1.7 mV ringing; a fit with that third pole read f0 0.5 to 0.9% below the .ac peak at codes 0, 14 and 31 and the step from code 0 to 1 as 2.2% against 1.90%, too coarse to judge a 2% step, so the .ac bench stays. The trim rows stay pending at ff_hot with the figures of tt and ss_cold. Both benches print how many operating points came from a transient (transient_ops). Every other bench still refuses one.
 
 ## Hold switches disabled
 
