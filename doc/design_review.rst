@@ -117,7 +117,7 @@ The first landed schematic was measured at tt, with short runs at ss_cold and 3.
      - critical
      - The start-up kick drives vx to the rail and vbias to 1.54 V against 0.99 V at ss_cold, the holds let go at the en edge, and the filter's holds are dummies, so the nodes swing rail to rail. The pair bench at ss_cold and the drift bench at 3.6 V stop with "timestep too small" about 0.9 us after enable.
      - The cell ``start_delay`` releases the vx and vbias pull-downs (``ready``) and, later, the holds of both the oscillator and the filter (``release``). Its delays are charged through a resistor, so the kick cannot shorten them, and the disable resets them.
-     - pair bench at every corner, figures ``vbias_overshoot_pct``, ``excursion_i_mv`` and ``excursion_bp_mv``; bias bench at every corner, figures ``ready_us`` and ``release_us`` against ``enable_us``
+     - pair bench at every corner, figures ``vbias_overshoot_pct`` (1.78, 1.22 and 3.05% at tt, ss_cold and ff_hot), ``excursion_i_mv`` (51.6, 47.8 and 75.9 mV) and ``excursion_bp_mv`` (44.1, 21.7 and 53.0 mV), schematic, runs build/pair_tt, build/pair_ss_cold and build/pair_ff_hot; not yet project rows. Bias bench at every corner, figures ``ready_us`` and ``release_us`` against ``enable_us``
    * - L3
      - critical
      - vcm, a 450 kOhm divider, carries 9 mV peak to peak at 1 MHz and pulls the oscillator by 2.7%.
