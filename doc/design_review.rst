@@ -97,7 +97,7 @@ Second review
 Review of the first landing
 ---------------------------
 
-The first landed schematic was measured at tt, with short runs at ss_cold and 3.6 V. Findings L5 and L6 stopped the whole-IP bench and are repaired. L2 and L11 are repaired with a start sequence inside the IP. L4 and L8 are partly repaired. The rest are open, and every open or partly repaired finding stands in ``signoff/pending`` under its ID until repaired.
+The first landed schematic was measured at tt, with short runs at ss_cold and 3.6 V. Findings L5 and L6 stopped the whole-IP bench and are repaired. L2 and L11 are repaired with a start sequence inside the IP. L4 and L8 are partly repaired, and L2's figures are printed but are not yet project rows. The rest are open, and every open or partly repaired finding stands in ``signoff/pending`` under its ID until repaired.
 
 .. list-table::
    :header-rows: 1
