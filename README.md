@@ -37,7 +37,7 @@ CI runs `.ci/run`, which installs what it uses, prints `signoff/pending` and cal
 
 ## Results at typical
 
-Every figure below is from the schematic (leaf cells netlisted from xschem with estimated wire loads), at tt, 27 C, 3.3 V, from one `signoff sim signoff/tone.toml BENCH --corner tt --samples 0 --out build/RUN` run of the bench named, on the circuit of this commit; the pair, step, trim and bias figures are at code 14. No layout exists yet, so no figure is extracted, and the Verilog-A model is not built, so none comes from a model.
+Every figure below is from the schematic (leaf cells netlisted from xschem with estimated wire loads), at tt, 27 C, 3.3 V, from one `signoff sim signoff/tone.toml BENCH --corner tt --samples 0 --out build/RUN` run of the bench named, on the circuit of this commit; the pair, step and bias figures are at code 14. The whole CI run named under CI gave the same figures. No layout exists yet, so no figure is extracted, and the Verilog-A model is not built, so none comes from a model.
 
 | Figure | Value | Limit | Bench, run |
 |---|---|---|---|
@@ -114,19 +114,19 @@ vcm is an unbuffered divider. An external coupling capacitor on vin much larger 
 
 ## CI
 
-`make check` runs the pytest suite, the logic benches and `signoff run signoff/tone.toml`, which runs every bench at tt, ss_cold and ff_hot, the system bench also at 27 C and 3.3 V in the slow and fast processes, the ten-sample mismatch run of the pair bench and the planted faults. The table gives each bench's runs and the CPU seconds that its runs printed (`cpu_s`) in the `signoff sim` runs named in the results above, made with six to eight runs sharing the machine's 8 cores. With the ten mismatch samples taken at about 320 CPU s each, the sum is about 280 CPU-minutes before the faults and the flow. That is over the plan's ceiling of 180 CPU-minutes, which is not met yet and stands in `signoff/pending`.
+`make check` runs the pytest suite, the logic benches and `signoff run signoff/tone.toml`, which runs every bench at tt, ss_cold and ff_hot, the system bench also at 27 C and 3.3 V in the slow and fast processes, the ten-sample mismatch run of the pair bench and the planted faults. The table gives each bench's runs and the CPU seconds that its runs printed (`cpu_s`, or ngspice's own total where the post script stopped) in one whole `.ci/run` in a clean clone with an empty HOME, on 8 cores (schematic, commit "Keep the trim rows pending at ff_hot"). That run ended SIGNOFF OPEN in 2,436 s of wall time, 2,414 s of it in the specification check. Its benches spent about 13,700 CPU s, or 228 CPU-minutes, over the plan's ceiling of 180 CPU-minutes, which is not met yet and stands in `signoff/pending`.
 
 | Bench | Runs | CPU s a run |
 |---|---|---|
-| system | 5 | 1799 (tt), 1797 and 1772 (ss_cold, and at 27 C and 3.3 V), 1487 and 1533 (ff_hot, and at 27 C and 3.3 V) |
-| pair | 13 | 318 (tt), 305 (ss_cold), 447 (ff_hot) |
-| drift | 3 | 877 (tt), 797 (ss_cold), 906 (ff_hot) |
-| trim | 3 | 111 (tt), 241 (ss_cold), 932 (ff_hot, where it stops at 8 codes) |
-| step | 3 | 26, 24, 19 |
-| bias | 3, and 3 with the bias fault | 12, 10, 9 |
-| compression | 3 | 15, 16, 13 |
+| system | 5 | 1365 (tt), 1295 and 1383 (ss_cold, and at 27 C and 3.3 V), 1206 and 1351 (ff_hot, and at 27 C and 3.3 V) |
+| pair | 13 | 301 (tt), 271 (ss_cold), 376 (ff_hot); 256 to 330 for the mismatch samples, 67 for sample 5, whose post script stopped |
+| drift | 3 | 730 (tt), 703 (ss_cold), 780 (ff_hot) |
+| trim | 3 | 99 (tt), 221 (ss_cold), 845 (ff_hot, where it stops at 8 codes) |
+| step | 3 | 17, 18, 16 |
+| bias | 3, and 3 with the bias fault | 9, 9, 8 |
+| compression | 3 | 11, 11, 11 |
 | logic | 1, and 1 with the logic fault | under 1 |
-| flow | 1 | prints no CPU figure; 266 s of wall time |
+| flow | 1 | prints no CPU figure; about 150 s of wall time |
 
 ## Documents
 
