@@ -56,13 +56,13 @@ The first pair run, with about 1300 PSP devices, spent 48 of its 89 seconds for 
 
 ## System run too slow for its time limit
 
-The system bench simulates the whole IP for 250 us with the trim search in d_cosim. A first 15 us piece of it, with the 16 MHz reference passing a transistor-level sg13g2_buf_1, had not finished after 4 minutes, so the whole run does not end within the bench's 40-minute limit. A digital reference clock (an XSPICE d_osc straight into the logic) was tried in its place and stopped after 31 ns with "timestep too small" on the level-shifted code line c1, where the code drivers first switch. Both are open. The next steps are realistic route loads on the level-shifted code and enable lines (3 fF is drawn inside the level shifter, against some 50 fF of route to nine OTAs), and a reference clock path that does not force sub-nanosecond steps 32 times a microsecond.
+The system bench simulates the whole IP for 250 us with the trim search in d_cosim. A first 15 us piece of it, with the 16 MHz reference passing a transistor-level sg13g2_buf_1, had not finished after 4 minutes, so the whole run does not end within the bench's 40-minute limit. A digital reference clock (an XSPICE d_osc straight into the logic) was tried in its place and stopped after 31 ns with "timestep too small" on the level-shifted code line c1, where the code drivers first switch. Both were open at that point. The next steps were realistic route loads on the level-shifted code and enable lines (3 fF is drawn inside the level shifter, against some 50 fF of route to nine OTAs), and a reference clock path that does not force sub-nanosecond steps 32 times a microsecond.
 
 The fix has three parts. The 16 MHz PULSE source, with its 2 ns edges, now drives the logic's input bridge straight through its 100 Ohm source resistor and a 10 fF pin load, in place of the transistor buffer; in tone_analog each level-shifted enable and code line and each start-up line carries a 30 fF route load, and vbias and vcm 50 fF; and the bench sets xtrtol=7, the usual truncation tolerance. The same 15 us piece then took 95 CPU s against 523, and the whole search runs through: at tt in about 1,440 CPU s (system bench, schematic, run build/run_system_tt3: code 13, 1.0052 MHz after the search, 94.4 uA).
 
 ## Timestep too small on the enable input
 
-The drift bench stopped with "timestep too small, trouble with node en" about 0.75 us after the enable edge, at 3.6 V at tt, and at ss_cold and ff_hot in their runs at -20 C and at 27 C. The pair bench stopped the same way at ss_cold, 0.9 us after enable. The en input carries only the gate of the level shifter's inverter, so a 50 fF pin load on en was tried, and the run at 3.6 V still stopped at 2.80 us. In that run node i, parked at 1.83 V, swings to 2.38 V and down to 0.76 V within 0.5 us of enable, so the start of the OTAs after enable is itself violent at the high supply. The cause is not found yet, and the drift bench is left as it failed. A scratch copy of the ss_cold pair run, cut at 9 us, stopped the same way with reltol=1e-3 and with a 1 pF load on en, and ran through with trapezoidal integration in place of Gear. The benches still use Gear, because the change was not run over the other benches and corners before this record. The cause was the start itself, and its fix is the start sequence of the next note.
+The drift bench stopped with "timestep too small, trouble with node en" about 0.75 us after the enable edge, at 3.6 V at tt, and at ss_cold and ff_hot in their runs at -20 C and at 27 C. The pair bench stopped the same way at ss_cold, 0.9 us after enable. The en input carries only the gate of the level shifter's inverter, so a 50 fF pin load on en was tried, and the run at 3.6 V still stopped at 2.80 us. In that run node i, parked at 1.83 V, swings to 2.38 V and down to 0.76 V within 0.5 us of enable, so the start of the OTAs after enable is itself violent at the high supply. At first the cause was not found, and the drift bench was left as it failed. A scratch copy of the ss_cold pair run, cut at 9 us, stopped the same way with reltol=1e-3 and with a 1 pF load on en, and ran through with trapezoidal integration in place of Gear. The benches kept Gear, because the change was not run over the other benches and corners. The cause was the start itself, and its fix is the start sequence of the next note.
 
 ## Start sequence after enable
 
@@ -70,7 +70,7 @@ The cause of the stop above was the start itself. The bias source's start-up kic
 
 start_delay has two equal stages. While en is low, a PMOS switch holds the lower plate of a cap_cmim at vdd, so the capacitor is empty. When en rises, that switch opens and an NMOS switch lets an rhigh resistor discharge the plate towards vss. A sense inverter with a weak, long PMOS trips when the plate falls near an NMOS threshold, and a weak PMOS on its input latches it. The first stage gives ready, which frees the vx and vbias pull-downs of the bias source; the second, started by ready, gives release, which frees the hold switches of the oscillator and of the filter. The delays run through resistors, not from the core's current, so the kick cannot shorten them (L11), and a disable empties both capacitors. A first version charged the plates up from vss through the resistors; with it the enabled operating point of the pair bench's .ac did not converge at ss_cold even with node guesses, and the falling version replaced it (next note).
 
-Measured in the bias bench (schematic, runs build/bias_tt, build/bias_ss_cold and build/bias_ff_hot): ready 0.80, 1.07 and 0.55 us and release 3.75, 5.03 and 2.54 us after en at tt, ss_cold and ff_hot, against vbias within 1% of its final value 1.77, 2.09 and 1.57 us after en. In the pair bench (schematic, runs build/pair_tt and build/pair_ss_cold) vbias overshoots 1.77% and 1.21%, and node i and the filter's node 1 move at most 51.6 and 44.1 mV (tt) and 47.8 and 21.7 mV (ss_cold) from vcm in the first 5 us after en.
+Measured in the bias bench (schematic, runs build/bias_tt, build/bias_ss_cold and build/bias_ff_hot): ready 0.80, 1.07 and 0.55 us and release 3.75, 5.03 and 2.54 us after en at tt, ss_cold and ff_hot, against vbias within 1% of its final value 1.77, 2.09 and 1.57 us after en. In the pair bench (schematic, runs build/pair_tt and build/pair_ss_cold) vbias overshoots 1.78% and 1.22%, and node i and the filter's node 1 move at most 51.6 and 44.1 mV (tt) and 47.8 and 21.7 mV (ss_cold) from vcm in the first 5 us after en.
 
 ## Operating point of the pair bench's .ac
 
