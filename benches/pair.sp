@@ -62,9 +62,9 @@ rclampi xdut.xosc.ni vcm_clamp 1e15
 rclampq xdut.xosc.nq vcm_clamp 1e15
 
 * starting guesses of the enabled operating point
-* Without them, and without the clamp above, gmin and source stepping fail at ss_cold and
-* ngspice falls back to a transient operating point from its sources' time-zero values,
-* with en low. They are guesses only: Newton iterates on from them to the solution.
+* Without them, and without the clamp above, gmin and source stepping failed at ss_cold and
+* ngspice fell back to a transient operating point. They are guesses only: Newton
+* iterates on from them to the solution.
 .nodeset v(xdut.en_hv)={vdd} v(xdut.enb_hv)=0 v(xdut.ready)={vdd} v(xdut.readyb)=0
 + v(xdut.release)={vdd} v(xdut.releaseb)=0 v(xdut.vbias)=0.95 v(vcm)={vdd/2}
 + v(xdut.xosc.ni)={vdd/2} v(xdut.xosc.nq)={vdd/2} v(xdut.xbp.n1)={vdd/2} v(xdut.xbp.n2)={vdd/2}

@@ -14,7 +14,7 @@ xc2 nq vss integrator_cap
 
 * hold switches
 * Until release rises node i sits 30 mV above vcm and node q on vcm. Release comes
-* 2 to 4 us after en, once vbias has settled, so the first cycle starts from a known
+* 2.5 to 5.0 us after en (bias bench, ff_hot to ss_cold), once vbias has settled, so the first cycle starts from a known
 * offset with the tails already at their current.
 xhold1n ni releaseb vstart vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 xhold1p ni release vstart vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
