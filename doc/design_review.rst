@@ -146,7 +146,7 @@ The first landed schematic was measured at tt, with short runs at ss_cold and 3.
    * - L8
      - minor
      - The leaf schematics are device grids joined by pin labels and written by a generator.
-     - Partly repaired. The generators are removed and every schematic is edited directly; ``start_delay`` is drawn by hand. The other leaf cells are still device grids joined by pin labels, to be redrawn with wires in the order the circuit works.
+     - Partly repaired. The generators are removed and every schematic is edited directly. ``start_delay``, ``follower``, ``integrator_cap`` and ``level_shifter`` are drawn with wires, supplies at top and bottom, and the last three netlist to the same devices and nets as before (compared line by line; step bench at tt, run build/step_check, 0.121% as before). ``bias_source``, ``comparator``, ``ota``, ``ota_damping`` and ``ota_negative`` are still device grids joined by pin labels.
      - not yet: read in xschem
    * - L9
      - major
