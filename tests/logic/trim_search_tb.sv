@@ -277,6 +277,37 @@ module trim_search_tb;
         search("recover", 0.95, search_ok, error_pct);
         record($sformatf("search after an error, error %.3f %%", error_pct), search_ok && idle_ok, error_pct);
 
+        // Supply ramp after en: the oscillator starts 90 us after en, past the timeout
+        en = 1'b0;
+        stop_oscillator();
+        hold_idle(5000.0, idle_ok);
+        #(uniform(0.0, 500.0));
+        en = 1'b1;
+        t0_ns = $realtime;
+        fork
+            begin
+                #(90000.0);
+                osc.f14_mhz  = 1.08;
+                osc.start_ns = uniform(0.0, 1000.0);
+                osc.running  = 1'b1;
+            end
+        join_none
+        wait_done(2 * QUIET_CYCLES, seen, cycles);
+        delay = (done_rise_ns - t0_ns) / REF_PERIOD_NS;
+        ok = seen && error === 1'b1 && code === 5'd14;
+
+        // Hold the error while the late oscillator runs
+        #(t0_ns + 120000.0 - $realtime);
+        ok = ok && osc.running && done === 1'b1 && error === 1'b1 && code === 5'd14;
+        $display("  late start: error %.1f reference cycles after en, held with the oscillator running", delay);
+
+        // Lower and raise en for a full search
+        en = 1'b0;
+        hold_idle(5000.0, idle_ok);
+        search("late start", 1.08, search_ok, error_pct);
+        record($sformatf("oscillator starts 90 us after en, error then a full search after en toggles, error %.3f %%",
+                         error_pct), ok && idle_ok && search_ok, error_pct);
+
         // Oscillator that stops in the middle of a search
         en = 1'b0;
         start_oscillator(1.0);
