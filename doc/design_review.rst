@@ -166,8 +166,8 @@ The first landed schematic was measured at tt, with short runs at ss_cold and 3.
    * - L12
      - minor
      - en raised before vdd has ramped can delay the first oscillator edge past the timeout.
-     - Open. A logic bench case with a late oscillator, and the enable sequence in the README.
-     - not yet: logic bench case
+     - A logic testbench case starts the oscillator 90 us after en. The search ends with error set and code 14 after 1022.6 reference cycles, holds them while the late oscillator runs, and runs a full search once en is lowered and raised (0.182% from 1.00 MHz). The README's enable sequence says to raise en only once the supplies are up, and to answer error by toggling en.
+     - logic bench (``benches/logic.sh``), case "oscillator starts 90 us after en", 36 of 36 cases passed
    * - L13
      - major
      - Gear at a 20 ns maximum step runs the oscillator 0.40% slow.

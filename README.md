@@ -112,6 +112,10 @@ Leaf cells are xschem schematics in `cells/`, edited directly in xschem or as te
 
 vcm is an unbuffered divider. An external coupling capacitor on vin much larger than 10 pF charges through the input bias resistor for milliseconds after power-up, and the step of the tone follower at enable then pulls vcm off mid-rail, so such a capacitor must be precharged.
 
+## Enable sequence
+
+Raise en only once vdd and vdd_logic are within their ranges and clk_ref runs. The search waits 1024 reference cycles (64 us) for the first oscillator edge. A supply that ramps after en can delay that edge past the timeout, and the search then ends with done and error set and the code at 14, which it holds while en stays high. Read error after done, and answer it by lowering en for at least four reference cycles and raising it again, which starts a full search. The logic testbench covers this case with an oscillator that starts 90 us after en.
+
 ## CI
 
 `make check` runs the pytest suite, the logic benches and `signoff run signoff/tone.toml`, which runs every bench at tt, ss_cold and ff_hot, the system bench also at 27 C and 3.3 V in the slow and fast processes, the ten-sample mismatch run of the pair bench and the planted faults. The table gives each bench's runs and the CPU seconds that its runs printed (`cpu_s`, or ngspice's own total where the post script stopped) in one whole `.ci/run` in a clean clone with an empty HOME, on 8 cores (schematic, commit "Keep the trim rows pending at ff_hot"). That run ended SIGNOFF OPEN in 2,436 s of wall time, 2,414 s of it in the specification check. Its benches spent about 13,700 CPU s, or 228 CPU-minutes, over the plan's ceiling of 180 CPU-minutes, which is not met yet and stands in `signoff/pending`.
