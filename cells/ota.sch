@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 780 -80 0 0 {name=l32 lab=c4b}
 C {devices/lab_pin.sym} 820 -80 0 1 {name=l33 lab=vss}
 N 820 -50 820 500 {lab=vss}
 T {MSb4 passes vbias when c4 is high,
-MDb4 turns the tail off when c4 is low} 620 100 0 0 0.2 0.2 {}
+MDb4 turns the tail off when c4 is low} 480 100 0 0 0.2 0.2 {}
 
 T {Segment b3} 1340 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -260 0 0 {name=MPb3 l=4u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -231,7 +231,7 @@ C {devices/lab_pin.sym} 1280 -80 0 0 {name=l40 lab=c3b}
 C {devices/lab_pin.sym} 1320 -80 0 1 {name=l41 lab=vss}
 N 1320 -50 1320 500 {lab=vss}
 T {MSb3 passes vbias when c3 is high,
-MDb3 turns the tail off when c3 is low} 1120 100 0 0 0.2 0.2 {}
+MDb3 turns the tail off when c3 is low} 980 100 0 0 0.2 0.2 {}
 
 T {Segment b2} 1840 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -260 0 0 {name=MPb2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -268,7 +268,7 @@ C {devices/lab_pin.sym} 1780 -80 0 0 {name=l48 lab=c2b}
 C {devices/lab_pin.sym} 1820 -80 0 1 {name=l49 lab=vss}
 N 1820 -50 1820 500 {lab=vss}
 T {MSb2 passes vbias when c2 is high,
-MDb2 turns the tail off when c2 is low} 1620 100 0 0 0.2 0.2 {}
+MDb2 turns the tail off when c2 is low} 1480 100 0 0 0.2 0.2 {}
 
 T {Segment b1} 2340 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -260 0 0 {name=MPb11 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -285,9 +285,9 @@ T {input pair, gm/Id 10 at
 N 2420 -290 2420 -500 {lab=xp}
 N 2500 -290 2500 -460 {lab=xn}
 N 2420 -230 2420 -190 {lab=pp_b1_1}
-C {devices/lab_wire.sym} 2420 -210 0 0 {name=w24 lab=pp_b1_1}
+C {devices/lab_wire.sym} 2420 -210 0 1 {name=w24 lab=pp_b1_1}
 N 2500 -230 2500 -190 {lab=pn_b1_1}
-C {devices/lab_wire.sym} 2500 -210 0 0 {name=w25 lab=pn_b1_1}
+C {devices/lab_wire.sym} 2500 -210 0 1 {name=w25 lab=pn_b1_1}
 N 2380 -260 2360 -260 {lab=inp}
 N 2380 -160 2360 -160 {lab=inp}
 N 2360 -400 2360 -160 {lab=inp}
@@ -304,7 +304,7 @@ T {2 tail devices in series,
 half the b2 tail current} 2510 -50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2460 -30 0 1 {name=l54 lab=vss}
 N 2460 0 2460 40 {lab=tt_b1_1}
-C {devices/lab_wire.sym} 2460 20 0 0 {name=w27 lab=tt_b1_1}
+C {devices/lab_wire.sym} 2460 20 0 1 {name=w27 lab=tt_b1_1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2440 70 0 0 {name=MTb12 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2460 70 0 1 {name=l55 lab=vss}
 N 2460 100 2460 500 {lab=vss}
@@ -324,7 +324,7 @@ C {devices/lab_pin.sym} 2280 70 0 0 {name=l59 lab=c1b}
 C {devices/lab_pin.sym} 2320 70 0 1 {name=l60 lab=vss}
 N 2320 100 2320 500 {lab=vss}
 T {MSb1 passes vbias when c1 is high,
-MDb1 turns the tail off when c1 is low} 2120 160 0 0 0.2 0.2 {}
+MDb1 turns the tail off when c1 is low} 1980 160 0 0 0.2 0.2 {}
 
 T {Segment b0} 2840 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2900 -260 0 0 {name=MPb0 l=8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -350,15 +350,15 @@ T {4 tail devices in series,
 a quarter of the b2 tail current} 3010 -150 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2960 -130 0 1 {name=l63 lab=vss}
 N 2960 -100 2960 -60 {lab=tt_b0_1}
-C {devices/lab_wire.sym} 2960 -80 0 0 {name=w30 lab=tt_b0_1}
+C {devices/lab_wire.sym} 2960 -80 0 1 {name=w30 lab=tt_b0_1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 -30 0 0 {name=MTb02 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 -30 0 1 {name=l64 lab=vss}
 N 2960 0 2960 40 {lab=tt_b0_2}
-C {devices/lab_wire.sym} 2960 20 0 0 {name=w31 lab=tt_b0_2}
+C {devices/lab_wire.sym} 2960 20 0 1 {name=w31 lab=tt_b0_2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 70 0 0 {name=MTb03 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 70 0 1 {name=l65 lab=vss}
 N 2960 100 2960 140 {lab=tt_b0_3}
-C {devices/lab_wire.sym} 2960 120 0 0 {name=w32 lab=tt_b0_3}
+C {devices/lab_wire.sym} 2960 120 0 1 {name=w32 lab=tt_b0_3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 170 0 0 {name=MTb04 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 170 0 1 {name=l66 lab=vss}
 N 2960 200 2960 500 {lab=vss}
@@ -380,7 +380,7 @@ C {devices/lab_pin.sym} 2780 -30 0 0 {name=l70 lab=c0b}
 C {devices/lab_pin.sym} 2820 -30 0 1 {name=l71 lab=vss}
 N 2820 0 2820 500 {lab=vss}
 T {MSb0 passes vbias when c0 is high,
-MDb0 turns the tail off when c0 is low} 2620 250 0 0 0.2 0.2 {}
+MDb0 turns the tail off when c0 is low} 2480 250 0 0 0.2 0.2 {}
 
 T {PMOS mirrors} 3640 -900 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3700 -700 0 1 {name=M1a l=1.5u w=1.2u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}

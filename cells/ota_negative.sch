@@ -101,15 +101,15 @@ T {4 tail devices in series,
 84 nA a finger} 510 -150 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 460 -130 0 1 {name=l14 lab=vss}
 N 460 -100 460 -60 {lab=tt_base_1}
-C {devices/lab_wire.sym} 460 -80 0 0 {name=w8 lab=tt_base_1}
+C {devices/lab_wire.sym} 460 -80 0 1 {name=w8 lab=tt_base_1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 -30 0 0 {name=MTbase2 l=6u w=3.9u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 460 -30 0 1 {name=l15 lab=vss}
 N 460 0 460 40 {lab=tt_base_2}
-C {devices/lab_wire.sym} 460 20 0 0 {name=w9 lab=tt_base_2}
+C {devices/lab_wire.sym} 460 20 0 1 {name=w9 lab=tt_base_2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 70 0 0 {name=MTbase3 l=6u w=3.9u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 460 70 0 1 {name=l16 lab=vss}
 N 460 100 460 140 {lab=tt_base_3}
-C {devices/lab_wire.sym} 460 120 0 0 {name=w10 lab=tt_base_3}
+C {devices/lab_wire.sym} 460 120 0 1 {name=w10 lab=tt_base_3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 170 0 0 {name=MTbase4 l=6u w=3.9u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 460 170 0 1 {name=l17 lab=vss}
 N 460 200 460 1800 {lab=vss}
@@ -143,15 +143,15 @@ T {4 tail devices in series,
 84 nA a finger} 1010 -150 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 960 -130 0 1 {name=l21 lab=vss}
 N 960 -100 960 -60 {lab=tt_b4_1}
-C {devices/lab_wire.sym} 960 -80 0 0 {name=w12 lab=tt_b4_1}
+C {devices/lab_wire.sym} 960 -80 0 1 {name=w12 lab=tt_b4_1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 940 -30 0 0 {name=MTb42 l=6u w=1.2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 960 -30 0 1 {name=l22 lab=vss}
 N 960 0 960 40 {lab=tt_b4_2}
-C {devices/lab_wire.sym} 960 20 0 0 {name=w13 lab=tt_b4_2}
+C {devices/lab_wire.sym} 960 20 0 1 {name=w13 lab=tt_b4_2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 940 70 0 0 {name=MTb43 l=6u w=1.2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 960 70 0 1 {name=l23 lab=vss}
 N 960 100 960 140 {lab=tt_b4_3}
-C {devices/lab_wire.sym} 960 120 0 0 {name=w14 lab=tt_b4_3}
+C {devices/lab_wire.sym} 960 120 0 1 {name=w14 lab=tt_b4_3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 940 170 0 0 {name=MTb44 l=6u w=1.2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 960 170 0 1 {name=l24 lab=vss}
 N 960 200 960 1800 {lab=vss}
@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} 780 -30 0 0 {name=l28 lab=c4b}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l29 lab=vss}
 N 820 0 820 1800 {lab=vss}
 T {MSb4 passes vbias when c4 is high,
-MDb4 turns the tail off when c4 is low} 620 250 0 0 0.2 0.2 {}
+MDb4 turns the tail off when c4 is low} 480 250 0 0 0.2 0.2 {}
 
 T {Segment b3} 1340 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -260 0 0 {name=MPb3 l=1u w=1.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -198,15 +198,15 @@ T {4 tail devices in series,
 84 nA a finger} 1510 -150 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1460 -130 0 1 {name=l32 lab=vss}
 N 1460 -100 1460 -60 {lab=tt_b3_1}
-C {devices/lab_wire.sym} 1460 -80 0 0 {name=w17 lab=tt_b3_1}
+C {devices/lab_wire.sym} 1460 -80 0 1 {name=w17 lab=tt_b3_1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -30 0 0 {name=MTb32 l=6u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -30 0 1 {name=l33 lab=vss}
 N 1460 0 1460 40 {lab=tt_b3_2}
-C {devices/lab_wire.sym} 1460 20 0 0 {name=w18 lab=tt_b3_2}
+C {devices/lab_wire.sym} 1460 20 0 1 {name=w18 lab=tt_b3_2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 70 0 0 {name=MTb33 l=6u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 70 0 1 {name=l34 lab=vss}
 N 1460 100 1460 140 {lab=tt_b3_3}
-C {devices/lab_wire.sym} 1460 120 0 0 {name=w19 lab=tt_b3_3}
+C {devices/lab_wire.sym} 1460 120 0 1 {name=w19 lab=tt_b3_3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 170 0 0 {name=MTb34 l=6u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 170 0 1 {name=l35 lab=vss}
 N 1460 200 1460 1800 {lab=vss}
@@ -228,7 +228,7 @@ C {devices/lab_pin.sym} 1280 -30 0 0 {name=l39 lab=c3b}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l40 lab=vss}
 N 1320 0 1320 1800 {lab=vss}
 T {MSb3 passes vbias when c3 is high,
-MDb3 turns the tail off when c3 is low} 1120 250 0 0 0.2 0.2 {}
+MDb3 turns the tail off when c3 is low} 980 250 0 0 0.2 0.2 {}
 
 T {Segment b2} 1840 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -260 0 0 {name=MPb2 l=1u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -253,15 +253,15 @@ T {4 tail devices in series,
 84 nA} 2010 -150 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1960 -130 0 1 {name=l43 lab=vss}
 N 1960 -100 1960 -60 {lab=tt_b2_1}
-C {devices/lab_wire.sym} 1960 -80 0 0 {name=w22 lab=tt_b2_1}
+C {devices/lab_wire.sym} 1960 -80 0 1 {name=w22 lab=tt_b2_1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1940 -30 0 0 {name=MTb22 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1960 -30 0 1 {name=l44 lab=vss}
 N 1960 0 1960 40 {lab=tt_b2_2}
-C {devices/lab_wire.sym} 1960 20 0 0 {name=w23 lab=tt_b2_2}
+C {devices/lab_wire.sym} 1960 20 0 1 {name=w23 lab=tt_b2_2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1940 70 0 0 {name=MTb23 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1960 70 0 1 {name=l45 lab=vss}
 N 1960 100 1960 140 {lab=tt_b2_3}
-C {devices/lab_wire.sym} 1960 120 0 0 {name=w24 lab=tt_b2_3}
+C {devices/lab_wire.sym} 1960 120 0 1 {name=w24 lab=tt_b2_3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1940 170 0 0 {name=MTb24 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1960 170 0 1 {name=l46 lab=vss}
 N 1960 200 1960 1800 {lab=vss}
@@ -283,7 +283,7 @@ C {devices/lab_pin.sym} 1780 -30 0 0 {name=l50 lab=c2b}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l51 lab=vss}
 N 1820 0 1820 1800 {lab=vss}
 T {MSb2 passes vbias when c2 is high,
-MDb2 turns the tail off when c2 is low} 1620 250 0 0 0.2 0.2 {}
+MDb2 turns the tail off when c2 is low} 1480 250 0 0 0.2 0.2 {}
 
 T {Segment b1} 2340 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -260 0 0 {name=MPb11 l=1u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -300,9 +300,9 @@ at 42 nA a side, 1/2 unit,
 N 2420 -290 2420 -500 {lab=xp}
 N 2500 -290 2500 -460 {lab=xn}
 N 2420 -230 2420 -190 {lab=pp_b1_1}
-C {devices/lab_wire.sym} 2420 -210 0 0 {name=w26 lab=pp_b1_1}
+C {devices/lab_wire.sym} 2420 -210 0 1 {name=w26 lab=pp_b1_1}
 N 2500 -230 2500 -190 {lab=pn_b1_1}
-C {devices/lab_wire.sym} 2500 -210 0 0 {name=w27 lab=pn_b1_1}
+C {devices/lab_wire.sym} 2500 -210 0 1 {name=w27 lab=pn_b1_1}
 N 2380 -260 2360 -260 {lab=inp}
 N 2380 -160 2360 -160 {lab=inp}
 N 2360 -400 2360 -160 {lab=inp}
@@ -319,31 +319,31 @@ T {8 tail devices in series,
 half the b2 tail current} 2510 -50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2460 -30 0 1 {name=l56 lab=vss}
 N 2460 0 2460 40 {lab=tt_b1_1}
-C {devices/lab_wire.sym} 2460 20 0 0 {name=w29 lab=tt_b1_1}
+C {devices/lab_wire.sym} 2460 20 0 1 {name=w29 lab=tt_b1_1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2440 70 0 0 {name=MTb12 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2460 70 0 1 {name=l57 lab=vss}
 N 2460 100 2460 140 {lab=tt_b1_2}
-C {devices/lab_wire.sym} 2460 120 0 0 {name=w30 lab=tt_b1_2}
+C {devices/lab_wire.sym} 2460 120 0 1 {name=w30 lab=tt_b1_2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2440 170 0 0 {name=MTb13 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2460 170 0 1 {name=l58 lab=vss}
 N 2460 200 2460 240 {lab=tt_b1_3}
-C {devices/lab_wire.sym} 2460 220 0 0 {name=w31 lab=tt_b1_3}
+C {devices/lab_wire.sym} 2460 220 0 1 {name=w31 lab=tt_b1_3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2440 270 0 0 {name=MTb14 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2460 270 0 1 {name=l59 lab=vss}
 N 2460 300 2460 340 {lab=tt_b1_4}
-C {devices/lab_wire.sym} 2460 320 0 0 {name=w32 lab=tt_b1_4}
+C {devices/lab_wire.sym} 2460 320 0 1 {name=w32 lab=tt_b1_4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2440 370 0 0 {name=MTb15 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2460 370 0 1 {name=l60 lab=vss}
 N 2460 400 2460 440 {lab=tt_b1_5}
-C {devices/lab_wire.sym} 2460 420 0 0 {name=w33 lab=tt_b1_5}
+C {devices/lab_wire.sym} 2460 420 0 1 {name=w33 lab=tt_b1_5}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2440 470 0 0 {name=MTb16 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2460 470 0 1 {name=l61 lab=vss}
 N 2460 500 2460 540 {lab=tt_b1_6}
-C {devices/lab_wire.sym} 2460 520 0 0 {name=w34 lab=tt_b1_6}
+C {devices/lab_wire.sym} 2460 520 0 1 {name=w34 lab=tt_b1_6}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2440 570 0 0 {name=MTb17 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2460 570 0 1 {name=l62 lab=vss}
 N 2460 600 2460 640 {lab=tt_b1_7}
-C {devices/lab_wire.sym} 2460 620 0 0 {name=w35 lab=tt_b1_7}
+C {devices/lab_wire.sym} 2460 620 0 1 {name=w35 lab=tt_b1_7}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2440 670 0 0 {name=MTb18 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2460 670 0 1 {name=l63 lab=vss}
 N 2460 700 2460 1800 {lab=vss}
@@ -369,7 +369,7 @@ C {devices/lab_pin.sym} 2280 70 0 0 {name=l67 lab=c1b}
 C {devices/lab_pin.sym} 2320 70 0 1 {name=l68 lab=vss}
 N 2320 100 2320 1800 {lab=vss}
 T {MSb1 passes vbias when c1 is high,
-MDb1 turns the tail off when c1 is low} 2120 750 0 0 0.2 0.2 {}
+MDb1 turns the tail off when c1 is low} 1980 750 0 0 0.2 0.2 {}
 
 T {Segment b0} 2840 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2900 -260 0 0 {name=MPb01 l=1u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -394,17 +394,17 @@ at 42 nA a side, 1/4 unit,
 N 2920 -290 2920 -500 {lab=xp}
 N 3000 -290 3000 -460 {lab=xn}
 N 2920 -230 2920 -190 {lab=pp_b0_1}
-C {devices/lab_wire.sym} 2920 -210 0 0 {name=w37 lab=pp_b0_1}
+C {devices/lab_wire.sym} 2920 -210 0 1 {name=w37 lab=pp_b0_1}
 N 2920 -130 2920 -90 {lab=pp_b0_2}
-C {devices/lab_wire.sym} 2920 -110 0 0 {name=w38 lab=pp_b0_2}
+C {devices/lab_wire.sym} 2920 -110 0 1 {name=w38 lab=pp_b0_2}
 N 2920 -30 2920 10 {lab=pp_b0_3}
-C {devices/lab_wire.sym} 2920 -10 0 0 {name=w39 lab=pp_b0_3}
+C {devices/lab_wire.sym} 2920 -10 0 1 {name=w39 lab=pp_b0_3}
 N 3000 -230 3000 -190 {lab=pn_b0_1}
-C {devices/lab_wire.sym} 3000 -210 0 0 {name=w40 lab=pn_b0_1}
+C {devices/lab_wire.sym} 3000 -210 0 1 {name=w40 lab=pn_b0_1}
 N 3000 -130 3000 -90 {lab=pn_b0_2}
-C {devices/lab_wire.sym} 3000 -110 0 0 {name=w41 lab=pn_b0_2}
+C {devices/lab_wire.sym} 3000 -110 0 1 {name=w41 lab=pn_b0_2}
 N 3000 -30 3000 10 {lab=pn_b0_3}
-C {devices/lab_wire.sym} 3000 -10 0 0 {name=w42 lab=pn_b0_3}
+C {devices/lab_wire.sym} 3000 -10 0 1 {name=w42 lab=pn_b0_3}
 N 2880 -260 2860 -260 {lab=inp}
 N 2880 -160 2860 -160 {lab=inp}
 N 2880 -60 2860 -60 {lab=inp}
@@ -425,63 +425,63 @@ T {16 tail devices in series,
 a quarter of the b2 tail current} 3010 150 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2960 170 0 1 {name=l77 lab=vss}
 N 2960 200 2960 240 {lab=tt_b0_1}
-C {devices/lab_wire.sym} 2960 220 0 0 {name=w44 lab=tt_b0_1}
+C {devices/lab_wire.sym} 2960 220 0 1 {name=w44 lab=tt_b0_1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 270 0 0 {name=MTb02 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 270 0 1 {name=l78 lab=vss}
 N 2960 300 2960 340 {lab=tt_b0_2}
-C {devices/lab_wire.sym} 2960 320 0 0 {name=w45 lab=tt_b0_2}
+C {devices/lab_wire.sym} 2960 320 0 1 {name=w45 lab=tt_b0_2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 370 0 0 {name=MTb03 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 370 0 1 {name=l79 lab=vss}
 N 2960 400 2960 440 {lab=tt_b0_3}
-C {devices/lab_wire.sym} 2960 420 0 0 {name=w46 lab=tt_b0_3}
+C {devices/lab_wire.sym} 2960 420 0 1 {name=w46 lab=tt_b0_3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 470 0 0 {name=MTb04 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 470 0 1 {name=l80 lab=vss}
 N 2960 500 2960 540 {lab=tt_b0_4}
-C {devices/lab_wire.sym} 2960 520 0 0 {name=w47 lab=tt_b0_4}
+C {devices/lab_wire.sym} 2960 520 0 1 {name=w47 lab=tt_b0_4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 570 0 0 {name=MTb05 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 570 0 1 {name=l81 lab=vss}
 N 2960 600 2960 640 {lab=tt_b0_5}
-C {devices/lab_wire.sym} 2960 620 0 0 {name=w48 lab=tt_b0_5}
+C {devices/lab_wire.sym} 2960 620 0 1 {name=w48 lab=tt_b0_5}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 670 0 0 {name=MTb06 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 670 0 1 {name=l82 lab=vss}
 N 2960 700 2960 740 {lab=tt_b0_6}
-C {devices/lab_wire.sym} 2960 720 0 0 {name=w49 lab=tt_b0_6}
+C {devices/lab_wire.sym} 2960 720 0 1 {name=w49 lab=tt_b0_6}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 770 0 0 {name=MTb07 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 770 0 1 {name=l83 lab=vss}
 N 2960 800 2960 840 {lab=tt_b0_7}
-C {devices/lab_wire.sym} 2960 820 0 0 {name=w50 lab=tt_b0_7}
+C {devices/lab_wire.sym} 2960 820 0 1 {name=w50 lab=tt_b0_7}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 870 0 0 {name=MTb08 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 870 0 1 {name=l84 lab=vss}
 N 2960 900 2960 940 {lab=tt_b0_8}
-C {devices/lab_wire.sym} 2960 920 0 0 {name=w51 lab=tt_b0_8}
+C {devices/lab_wire.sym} 2960 920 0 1 {name=w51 lab=tt_b0_8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 970 0 0 {name=MTb09 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 970 0 1 {name=l85 lab=vss}
 N 2960 1000 2960 1040 {lab=tt_b0_9}
-C {devices/lab_wire.sym} 2960 1020 0 0 {name=w52 lab=tt_b0_9}
+C {devices/lab_wire.sym} 2960 1020 0 1 {name=w52 lab=tt_b0_9}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 1070 0 0 {name=MTb010 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 1070 0 1 {name=l86 lab=vss}
 N 2960 1100 2960 1140 {lab=tt_b0_10}
-C {devices/lab_wire.sym} 2960 1120 0 0 {name=w53 lab=tt_b0_10}
+C {devices/lab_wire.sym} 2960 1120 0 1 {name=w53 lab=tt_b0_10}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 1170 0 0 {name=MTb011 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 1170 0 1 {name=l87 lab=vss}
 N 2960 1200 2960 1240 {lab=tt_b0_11}
-C {devices/lab_wire.sym} 2960 1220 0 0 {name=w54 lab=tt_b0_11}
+C {devices/lab_wire.sym} 2960 1220 0 1 {name=w54 lab=tt_b0_11}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 1270 0 0 {name=MTb012 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 1270 0 1 {name=l88 lab=vss}
 N 2960 1300 2960 1340 {lab=tt_b0_12}
-C {devices/lab_wire.sym} 2960 1320 0 0 {name=w55 lab=tt_b0_12}
+C {devices/lab_wire.sym} 2960 1320 0 1 {name=w55 lab=tt_b0_12}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 1370 0 0 {name=MTb013 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 1370 0 1 {name=l89 lab=vss}
 N 2960 1400 2960 1440 {lab=tt_b0_13}
-C {devices/lab_wire.sym} 2960 1420 0 0 {name=w56 lab=tt_b0_13}
+C {devices/lab_wire.sym} 2960 1420 0 1 {name=w56 lab=tt_b0_13}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 1470 0 0 {name=MTb014 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 1470 0 1 {name=l90 lab=vss}
 N 2960 1500 2960 1540 {lab=tt_b0_14}
-C {devices/lab_wire.sym} 2960 1520 0 0 {name=w57 lab=tt_b0_14}
+C {devices/lab_wire.sym} 2960 1520 0 1 {name=w57 lab=tt_b0_14}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 1570 0 0 {name=MTb015 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 1570 0 1 {name=l91 lab=vss}
 N 2960 1600 2960 1640 {lab=tt_b0_15}
-C {devices/lab_wire.sym} 2960 1620 0 0 {name=w58 lab=tt_b0_15}
+C {devices/lab_wire.sym} 2960 1620 0 1 {name=w58 lab=tt_b0_15}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 1670 0 0 {name=MTb016 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 1670 0 1 {name=l92 lab=vss}
 N 2960 1700 2960 1800 {lab=vss}
@@ -515,7 +515,7 @@ C {devices/lab_pin.sym} 2780 270 0 0 {name=l96 lab=c0b}
 C {devices/lab_pin.sym} 2820 270 0 1 {name=l97 lab=vss}
 N 2820 300 2820 1800 {lab=vss}
 T {MSb0 passes vbias when c0 is high,
-MDb0 turns the tail off when c0 is low} 2620 1100 0 0 0.2 0.2 {}
+MDb0 turns the tail off when c0 is low} 2480 1100 0 0 0.2 0.2 {}
 
 T {PMOS mirrors} 3640 -900 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3700 -700 0 1 {name=M1a l=1.5u w=2.1u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
