@@ -407,17 +407,20 @@ N 3920 -730 3920 -800 {lab=vdd}
 N 3920 -670 3920 -630 {lab=op1}
 C {devices/lab_wire.sym} 3920 -650 0 0 {name=w36 lab=op1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3900 -600 0 0 {name=M4a l=0.5u w=1.2u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode} 3960 -640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3920 -600 0 1 {name=l75 lab=vdd}
 N 3920 -570 3920 -330 {lab=out}
 N 3920 -400 4040 -400 {lab=out}
 C {devices/lab_pin.sym} 4040 -400 0 1 {name=l76 lab=out}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 4300 -700 0 1 {name=M1b l=1.5u w=1.2u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {matches M1a} 4150 -760 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 4280 -700 0 0 {name=l77 lab=vdd}
 N 4280 -730 4280 -800 {lab=vdd}
 N 4280 -670 4280 -630 {lab=in1}
 C {devices/lab_wire.sym} 4280 -650 0 0 {name=w37 lab=in1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4300 -600 0 1 {name=M3b l=0.5u w=1.2u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {matches M3a} 4150 -620 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 4280 -600 0 0 {name=l78 lab=vdd}
 N 4280 -570 4280 -460 {lab=xn}
 N 4280 -540 4360 -540 {lab=xn}
@@ -431,15 +434,18 @@ N 4520 -730 4520 -800 {lab=vdd}
 N 4520 -670 4520 -630 {lab=on1}
 C {devices/lab_wire.sym} 4520 -650 0 0 {name=w39 lab=on1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4500 -600 0 0 {name=M4b l=0.5u w=1.2u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode} 4560 -640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 4520 -600 0 1 {name=l80 lab=vdd}
 N 4520 -570 4520 -330 {lab=yn}
 
 T {NMOS mirror} 4100 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3940 -300 0 1 {name=M8 l=0.8u w=0.9u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode} 3800 -320 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3920 -300 0 0 {name=l81 lab=vss}
 N 3920 -270 3920 -230 {lab=no1}
 C {devices/lab_wire.sym} 3920 -250 0 0 {name=w40 lab=no1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3940 -200 0 1 {name=M6 l=3u w=0.9u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {matches M5} 3800 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3920 -200 0 0 {name=l82 lab=vss}
 N 3920 -170 3920 500 {lab=vss}
 N 3960 -300 4480 -300 {lab=vcn}
