@@ -13,8 +13,18 @@ from .bench import main, report
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["circuits/tone_analog.spice", "circuits/quadrature.spice", "circuits/bandpass.spice"]
 ENABLE = 2e-6
-STOP = 40e-6
-WINDOW = 15e-6
+STOP = 60e-6
+# Halving the largest step from 20 to 5 ns moved the frequency 0.35% but the ratio of the
+# 85 C and -20 C frequencies only 0.019 points (scratch runs at tt), so the drift figures
+# keep the cheaper step.
+MAX_STEP = 20e-9
+# The frequency is timed only after every cycle peak lies within SETTLED of the final
+# amplitude, over at least TIMED_CYCLES cycles. The oscillator's frequency moves with the
+# square of its amplitude (the integrators compress), so a run timed during the start reads
+# high by a few tenths of a percent.
+SETTLED = 0.02
+TIMED_CYCLES = 10
+TEMPERATURES = [-20, 0, 55, 85]
 # A "singular matrix" warning on the first iteration of the operating point is not here,
 # because gmin stepping goes on from it; an operating point that does not converge ends in
 # an Error line or in the transient fallback, which both are.
@@ -48,7 +58,7 @@ celectrode electrode vin 10p
 set num_threads=1
 option temp={temperature}
 save v(xdut.xosc.ni)
-tran 5n {STOP} 0 20n
+tran 5n {STOP} 0 {MAX_STEP}
 wrdata run.txt v(xdut.xosc.ni)
 .endc
 .end
@@ -81,9 +91,11 @@ class Runner:
         if done.returncode != 0 or ERRORS.search(log):
             raise waveform.MeasureError(f"ngspice failed in {place}")
         t, (node,) = waveform.read_columns(place / "run.txt", 1)
-        centre = float(node[t >= STOP - WINDOW].mean())
-        value = waveform.frequency(t, node, centre, start=STOP - WINDOW)
-        print(f"  {value / 1e6:.5f} MHz", flush=True)
+        centre = float(node[t >= STOP - TIMED_CYCLES * 1e-6].mean())
+        settled, amplitude = waveform.settle_time(t, node, centre, ENABLE, share=SETTLED)
+        value = waveform.frequency(t, node, centre, start=ENABLE + settled, least_cycles=TIMED_CYCLES)
+        print(f"  {value / 1e6:.5f} MHz, {amplitude * 1e3:.1f} mV, timed from {settled * 1e6:.1f} us after enable",
+              flush=True)
         return value
 
 
@@ -105,15 +117,14 @@ def nearest_code(frequency_at, target=1.0e6):
 def measure(folder):
     runner = Runner(folder)
     code, reference = nearest_code(runner.frequency)
-    cold = runner.frequency(code, temperature=-20)
-    hot = runner.frequency(code, temperature=85)
+    held = {temperature: runner.frequency(code, temperature=temperature) for temperature in TEMPERATURES}
     low = runner.frequency(code, supply=3.0)
     high = runner.frequency(code, supply=3.6)
     report("code", code)
     report("f27_mhz", reference / 1e6)
-    report("f_cold_mhz", cold / 1e6)
-    report("f_hot_mhz", hot / 1e6)
-    report("drift_pct", waveform.worst_deviation_pct([cold, hot], reference))
+    for temperature, value in held.items():
+        report(f"f_{temperature}c_mhz".replace("-", "m"), value / 1e6)
+    report("drift_pct", waveform.worst_deviation_pct(list(held.values()), reference))
     report("supply_pct", abs(high - low) / reference * 100)
     report("cpu_s", runner.cpu)
 

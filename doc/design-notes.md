@@ -85,3 +85,11 @@ The design review asks for one run of the pair bench with the oscillator's hold 
 ## Drift bench failed on a warning
 
 At ss_cold the drift run at 85 C ran to its end and was then judged failed, because the bench counted every "singular matrix" line as an error. The line was a warning on the first iteration of the operating point, from which gmin stepping went on and converged. The bench now fails on Error lines, on a stopped transient and on ngspice's transient operating point fallback, and no longer on that warning.
+
+## Integration step of the oscillator benches
+
+Under Gear the oscillator ran slow at the 20 ns largest step that every bench used. A convergence run halved the step on one drift deck (code 14, tt, 27 C, 3.3 V, 60 us, timed over the settled cycles; scratch runs, schematic before the vcm buffers): 1.01535 MHz at 20 ns, 1.01828 MHz at 10 ns, 1.01914 MHz at 5 ns and 1.01938 MHz at 2.5 ns, in 187, 246, 259 and 362 CPU s. The last halving moves the frequency 0.024%, inside the 0.05% asked, so the benches that judge the oscillator's frequency itself (pair and system) run at a 5 ns largest step. The drift bench judges a ratio of frequencies at one code. From 20 to 5 ns the ratio of the frequencies at 85 C and -20 C moved 0.019 points (-0.093% against -0.074%, scratch runs at tt), so the drift bench keeps the 20 ns step.
+
+## Drift timed during the start
+
+The drift bench timed the oscillator from 25 us after enable, while the amplitude still grew, and a smaller amplitude compresses the integrators less and runs faster. At tt every cycle peak lies within 2% of the final amplitude only 39 us after enable. The bench now runs 60 us, finds the time from which every peak lies within 2% of the final amplitude, and times at least 10 cycles after it, or fails. A shorter run was tried: bench switches held node i 60 mV from vcm and node q on vcm until 8 us after enable, so that the oscillator would start near its final amplitude. The amplitude fell from 76 to 32 mV within 4 us of the release and grew again as slowly as from the IP's own start (scratch run at tt, -20 C). The cause was not traced further, and the bench trick was dropped.
