@@ -132,12 +132,12 @@ N 500 -460 4280 -460 {lab=xn}
 C {devices/lab_wire.sym} 3300 -460 0 0 {name=w16 lab=xn}
 
 T {Segment base} 340 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -260 0 0 {name=MPbase l=4u w=6.5u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -260 0 0 {name=MPbase l=4u w=7u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -260 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 -260 0 1 {name=MNbase l=4u w=6.5u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 -260 0 1 {name=MNbase l=4u w=7u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 -260 0 0 {name=l23 lab=vss}
 T {input pair, gm/Id 10 at
-168 nA a side, 13 units} 580 -320 0 0 0.2 0.2 {}
+168 nA a side, 14 units (56 code steps)} 580 -320 0 0 0.2 0.2 {}
 N 420 -290 420 -500 {lab=xp}
 N 500 -290 500 -460 {lab=xn}
 N 380 -260 360 -260 {lab=inp}
@@ -149,7 +149,7 @@ N 500 -230 500 -200 {lab=tail_base}
 N 420 -200 500 -200 {lab=tail_base}
 C {devices/lab_wire.sym} 490 -200 0 0 {name=w17 lab=tail_base}
 N 460 -200 460 -160 {lab=tail_base}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 -130 0 0 {name=MTbase l=6u w=3.9u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 -130 0 0 {name=MTbase l=6u w=4.2u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {tail unit, 336 nA a finger
 at vbias} 510 -150 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 460 -130 0 1 {name=l24 lab=vss}

@@ -79,12 +79,12 @@ N 500 -460 4280 -460 {lab=xn}
 C {devices/lab_wire.sym} 3300 -460 0 0 {name=w6 lab=xn}
 
 T {Segment base} 340 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -260 0 0 {name=MPbase l=1u w=9.75u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -260 0 0 {name=MPbase l=1u w=10.5u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -260 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 -260 0 1 {name=MNbase l=1u w=9.75u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 -260 0 1 {name=MNbase l=1u w=10.5u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 -260 0 0 {name=l13 lab=vss}
 T {weak-inversion pair, gm/Id 29
-at 42 nA a side, 13 units} 580 -320 0 0 0.2 0.2 {}
+at 42 nA a side, 14 units (56 code steps)} 580 -320 0 0 0.2 0.2 {}
 N 420 -290 420 -500 {lab=xp}
 N 500 -290 500 -460 {lab=xn}
 N 380 -260 360 -260 {lab=inp}
@@ -96,21 +96,21 @@ N 500 -230 500 -200 {lab=tail_base}
 N 420 -200 500 -200 {lab=tail_base}
 C {devices/lab_wire.sym} 490 -200 0 0 {name=w7 lab=tail_base}
 N 460 -200 460 -160 {lab=tail_base}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 -130 0 0 {name=MTbase1 l=6u w=3.9u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 -130 0 0 {name=MTbase1 l=6u w=4.2u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {4 tail devices in series,
 84 nA a finger} 510 -150 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 460 -130 0 1 {name=l14 lab=vss}
 N 460 -100 460 -60 {lab=tt_base_1}
 C {devices/lab_wire.sym} 460 -80 0 1 {name=w8 lab=tt_base_1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 -30 0 0 {name=MTbase2 l=6u w=3.9u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 -30 0 0 {name=MTbase2 l=6u w=4.2u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 460 -30 0 1 {name=l15 lab=vss}
 N 460 0 460 40 {lab=tt_base_2}
 C {devices/lab_wire.sym} 460 20 0 1 {name=w9 lab=tt_base_2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 70 0 0 {name=MTbase3 l=6u w=3.9u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 70 0 0 {name=MTbase3 l=6u w=4.2u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 460 70 0 1 {name=l16 lab=vss}
 N 460 100 460 140 {lab=tt_base_3}
 C {devices/lab_wire.sym} 460 120 0 1 {name=w10 lab=tt_base_3}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 170 0 0 {name=MTbase4 l=6u w=3.9u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 170 0 0 {name=MTbase4 l=6u w=4.2u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 460 170 0 1 {name=l17 lab=vss}
 N 460 200 460 1800 {lab=vss}
 N 420 -130 400 -130 {lab=vbias}

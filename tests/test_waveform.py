@@ -293,7 +293,7 @@ def test_nearest_code_follows_segment_law():
     def die(f14):
         def frequency_at(code):
             calls.append(code)
-            return f14 * (52 + code) / 66
+            return f14 * (56 + code) / 70
         return frequency_at
 
     assert nearest_code(die(1.0e6))[0] == 14
@@ -306,10 +306,10 @@ def test_nearest_code_follows_segment_law():
 def test_nearest_code_in_both_directions():
     from tone_measure.drift import nearest_code
     # a die whose law is off, so the first guess must be corrected either way
-    up = nearest_code(lambda code: 0.9e6 * (50 + code) / 66)
-    down = nearest_code(lambda code: 0.9e6 * (54 + code) / 66)
-    assert abs(0.9e6 * (50 + up[0]) / 66 - 1e6) <= 0.9e6 / 66 / 2 + 1
-    assert abs(0.9e6 * (54 + down[0]) / 66 - 1e6) <= 0.9e6 / 66 / 2 + 1
+    up = nearest_code(lambda code: 0.9e6 * (54 + code) / 70)
+    down = nearest_code(lambda code: 0.9e6 * (58 + code) / 70)
+    assert abs(0.9e6 * (54 + up[0]) / 70 - 1e6) <= 0.9e6 / 70 / 2 + 1
+    assert abs(0.9e6 * (58 + down[0]) / 70 - 1e6) <= 0.9e6 / 70 / 2 + 1
 
 
 def test_average_weights_time_not_points():

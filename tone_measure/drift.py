@@ -100,13 +100,13 @@ class Runner:
 
 
 def nearest_code(frequency_at, target=1.0e6):
-    """The code whose frequency is nearest target, starting from the segment law f = f14 (52 + code) / 66."""
+    """The code whose frequency is nearest target, starting from the segment law f = f14 (56 + code) / 70."""
     measured = {14: frequency_at(14)}
-    guess = min(31, max(0, round(66 * target / measured[14] - 52)))
+    guess = min(31, max(0, round(70 * target / measured[14] - 56)))
     if guess not in measured:
         measured[guess] = frequency_at(guess)
     # measure a neighbour only where the guess may be more than half a step off
-    half_step = measured[guess] / (52 + guess) / 2
+    half_step = measured[guess] / (56 + guess) / 2
     step = 1 if measured[guess] < target else -1
     if abs(measured[guess] - target) > half_step and 0 <= guess + step <= 31 and guess + step not in measured:
         measured[guess + step] = frequency_at(guess + step)

@@ -18,22 +18,22 @@ module osc_model (
 
     initial osc_clk = 1'b0;
 
-    // Follow the code at every half period, f(code) = f14 (52 + code) / 66
+    // Follow the code at every half period, f(code) = f14 (56 + code) / 70
     always begin
         wait (running);
         #(start_ns);
         while (running) begin
             osc_clk = 1'b1;
-            half_ns = 500.0 * 66.0 / (f14_mhz * (52 + code));
+            half_ns = 500.0 * 70.0 / (f14_mhz * (56 + code));
             #(half_ns);
             osc_clk = 1'b0;
-            half_ns = 500.0 * 66.0 / (f14_mhz * (52 + code));
+            half_ns = 500.0 * 70.0 / (f14_mhz * (56 + code));
             #(half_ns);
         end
     end
 
     function automatic real frequency_mhz(input int trial);
-        return f14_mhz * (52 + trial) / 66.0;
+        return f14_mhz * (56 + trial) / 70.0;
     endfunction
 
 endmodule

@@ -125,18 +125,18 @@ module trim_search_tb;
         real pct;
         best_pct = 100.0;
         for (int c = 0; c < 32; c++) begin
-            pct = 100.0 * (f14_mhz * (52 + c) / 66.0 - 1.0);
+            pct = 100.0 * (f14_mhz * (56 + c) / 70.0 - 1.0);
             if (pct < 0.0)
                 pct = -pct;
             if (pct < best_pct)
                 best_pct = pct;
         end
-        error_pct = 100.0 * (f14_mhz * (52 + trial) / 66.0 - 1.0);
+        error_pct = 100.0 * (f14_mhz * (56 + trial) / 70.0 - 1.0);
         if (error_pct < 0.0)
             error_pct = -error_pct;
 
         // Allow half a step plus one count, with 0.05 % for rounding
-        step_pct = 100.0 * f14_mhz / 66.0;
+        step_pct = 100.0 * f14_mhz / 70.0;
         ok = error_pct <= ((best_pct > step_pct / 2.0) ? best_pct : step_pct / 2.0)
                           + 100.0 / 256.0 + 0.05;
     endtask
@@ -208,16 +208,16 @@ module trim_search_tb;
         hold_idle(100000.0, ok);
         record("idle after reset holds code 14 for 100 us", ok, 0.0);
 
-        // Sweep dies from 0.80 to 1.20 MHz, then the ends of the code range
+        // Sweep dies from 0.80 to 1.20 MHz, then dies below, inside and beyond the ends of the window
         for (int die = 0; die < 28; die++) begin
             if (die < 25)
                 f14_mhz = 0.80 + 0.40 * die / 24.0;
             else if (die == 25)
                 f14_mhz = 0.79;
             else if (die == 26)
-                f14_mhz = 1.26;
+                f14_mhz = 1.245;
             else
-                f14_mhz = 1.28;
+                f14_mhz = 1.27;
             en = 1'b0;
             start_oscillator(f14_mhz);
             hold_idle(5000.0, idle_ok);

@@ -93,3 +93,15 @@ Under Gear the oscillator ran slow at the 20 ns largest step that every bench us
 ## Drift timed during the start
 
 The drift bench timed the oscillator from 25 us after enable, while the amplitude still grew, and a smaller amplitude compresses the integrators less and runs faster. At tt every cycle peak lies within 2% of the final amplitude only 39 us after enable. The bench now runs 60 us, finds the time from which every peak lies within 2% of the final amplitude, and times at least 10 cycles after it, or fails. A shorter run was tried: bench switches held node i 60 mV from vcm and node q on vcm until 8 us after enable, so that the oscillator would start near its final amplitude. The amplitude fell from 76 to 32 mV within 4 us of the release and grew again as slowly as from the IP's own start (scratch run at tt, -20 C). The cause was not traced further, and the bench trick was dropped.
+
+## Redrawn OTA cells: a wire short of its pin
+
+ota, ota_damping, ota_negative and comparator were redrawn with wires and compared with their earlier netlists device by device and net by net. In three segments of ota_negative the wire from a pass switch to its discharge switch ended 10 units short of the drain pin. xschem netlisted the cell with exit 0 and gave those drains new names (net1 to net3), so only the net-by-net comparison found it. A wire end that lies on another wire, or a pin that lies on the middle of a wire, joins it, while two wires that only cross do not, so a gate line must never run over another device's pin. After the repair the four netlists equal the earlier ones, and the step bench (0.121% at tt) and the compression bench (2.00% at tt) gave the same figures (schematic, runs build/step_tt and build/compression_tt of the redraw).
+
+## Longer integrator pairs against compression
+
+The integrator OTA compresses 2.0% at 80 mV at tt with its unit pair at 0.5 by 4 um. With every segment's pair 1.5 times as long (0.5 by 6 um, and 0.3 by 12 um in the quarter segment) and the base at 14 units, one ota at code 14 gave 24.3 uS against 29.9 uS and compressed 1.31% at 80 mV (0.33% at 40 mV), and at 0.5 by 8 um 21.2 uS and 0.99% (scratch compression runs at tt, schematic). In the pair bench the 0.5 by 6 um pairs in ota and ota_damping lowered the filter's f0 to 0.898 MHz, but the oscillator's amplitude rose from 59 to 115 mV, because ota_negative's gm, which sets the amplitude against ota_damping's, did not fall with it, and the oscillator ran 6.79% below the filter (run build/pair_l6_tt, schematic). The change was taken back. A longer pair needs ota_negative's output mirror scaled down by the same share, and that was not done, so ota_compression stays pending with this second attempt recorded.
+
+## Bias source on a Vgs/R feed carried the resistor's spread
+
+The first rebuild of the bias source on the specified technique fed the two diodes from a Vgs/R reference on 167 um of rhigh (M3, 60 by 1 um in weak inversion, cascoded 1:1 into the diodes). Its feed held within 1.6 to 2.2% over -20 to 85 C, and with it one ota's gm held within 3.17, 1.95 and 4.45% at tt, ss_cold and ff_hot with the feed held at its 27 C value, M12 78 mV below and M13 885 mV above their ZTC points. But the feed carried rhigh's sheet spread, 0.84, 0.97 and 1.20 uA at ss_cold, tt and ff_hot, and vbias moves about 0.3 V per e-fold of feed, so the unit tail ran at 208, 336 and 515 nA against 265, 335 and 417 nA before. At ff_hot the oscillator then ran at 1.372 MHz at code 14 and 1.090 MHz at code 0, out of the search's reach (bias bench at each corner and drift bench at ff_hot, schematic). Wider diodes (3.6 and 9 um) made the spread worse, and rhigh and rppd in series narrowed the feed's spread only to -11% and +17%. With an ideal 0.973 uA feed at every corner, vbias is 1.002, 0.957 and 0.910 V at ss, tt and ff and one ota's gm at 27 C is 0.952 and 1.053 times tt, so the core tracks process and the feed must be flat over process as well as temperature.
