@@ -12,6 +12,7 @@
 .include ../build/netlist/integrator_cap.spice
 .include ../build/netlist/level_shifter.spice
 .include ../build/netlist/comparator.spice
+.include ../build/netlist/vcm_buffer.spice
 
 .param vdd=3.3 vdd_logic=1.2
 
@@ -57,23 +58,31 @@ celectrode electrode vin 10p
 * 1e15 Ohm, 1 fA at a volt. They tie to a bench copy of vcm, so that the oscillator OTAs'
 * offset currents through them do not move vcm itself: tied to vcm, they moved it 8.2 mV
 * at ff_hot.
+* For the second, live .ac the inductors are raised to 1 kH. That opens the clamp at the
+* .ac's frequencies and leaves the DC circuit, and so the operating point, unchanged.
 eclamp vcm_clamp 0 vcm 0 1
-rclampi xdut.xosc.ni vcm_clamp 1e15
-rclampq xdut.xosc.nq vcm_clamp 1e15
+rclampi xdut.xosc.ni clampi 1e15
+rclampq xdut.xosc.nq clampq 1e15
+lclampi clampi vcm_clamp 1n
+lclampq clampq vcm_clamp 1n
 
 * starting guesses of the enabled operating point
 * Without them, and without the clamp above, gmin and source stepping failed at ss_cold and
-* ngspice fell back to a transient operating point. They are guesses only: Newton
+* ngspice fell back to a transient operating point. Without the guesses on the vcm buffers
+* the same happened at tt, and the fallback stopped with "timestep too small". They are guesses only: Newton
 * iterates on from them to the solution.
 .nodeset v(xdut.en_hv)={vdd} v(xdut.enb_hv)=0 v(xdut.ready)={vdd} v(xdut.readyb)=0
 + v(xdut.release)={vdd} v(xdut.releaseb)=0 v(xdut.vbias)=0.95 v(vcm)={vdd/2}
 + v(xdut.xosc.ni)={vdd/2} v(xdut.xosc.nq)={vdd/2} v(xdut.xbp.n1)={vdd/2} v(xdut.xbp.n2)={vdd/2}
++ v(xdut.vcm_osc)={vdd/2} v(xdut.vcm_bp)={vdd/2} v(xdut.xbufosc.zero)={vdd/2} v(xdut.xbufbp.zero)={vdd/2}
++ v(xdut.xbufosc.gate)={vdd-0.75} v(xdut.xbufbp.gate)={vdd-0.75}
++ v(xdut.xbufosc.mirror)={vdd-0.9} v(xdut.xbufbp.mirror)={vdd-0.9}
 
 .control
 set num_threads=1
-save v(xdut.xosc.ni) v(xdut.xbp.n1) v(vin) v(vcm) v(xdut.vbias)
+save v(xdut.xosc.ni) v(xdut.xbp.n1) v(vin) v(vcm) v(xdut.vbias) v(xdut.vcm_bp) v(xdut.vcm_osc)
 tran 5n 85u 0 20n
-wrdata pair_tran.txt v(xdut.xosc.ni) v(vcm) v(xdut.xbp.n1) v(vin) v(xdut.vbias)
+wrdata pair_tran.txt v(xdut.xosc.ni) v(vcm) v(xdut.xbp.n1) v(vin) v(xdut.vbias) v(xdut.vcm_bp) v(xdut.vcm_osc)
 * enabled operating point for the .ac, with the oscillator clamped
 let vl = @vlogic[dc]
 alter ven_ac dc = $&vl
@@ -87,11 +96,35 @@ optran 1 1 1 100n 150u 0
 op
 let vbias_op = v(xdut.vbias)
 let vcm_op = v(vcm)
+let node_op = v(xdut.xosc.ni)
 echo "vbias_op = $&vbias_op"
 echo "vcm_op = $&vcm_op"
+echo "node_op = $&node_op"
+
+* print the offset and supply current of each vcm buffer
+let offset_osc = v(xdut.vcm_osc) - v(vcm)
+let offset_bp = v(xdut.vcm_bp) - v(vcm)
+let current_osc = @n.xdut.xbufosc.xm3.nsg13_hv_nmos[ids] + @n.xdut.xbufosc.xm4.nsg13_hv_nmos[ids]
+let current_bp = @n.xdut.xbufbp.xm3.nsg13_hv_nmos[ids] + @n.xdut.xbufbp.xm4.nsg13_hv_nmos[ids]
+echo "buffer_offset_osc_v = $&offset_osc"
+echo "buffer_offset_bp_v = $&offset_bp"
+echo "buffer_current_osc_a = $&current_osc"
+echo "buffer_current_bp_a = $&current_bp"
+
+* filter with the oscillator held
 ac dec 400 300k 3meg
 let gain = db(v(xdut.xbp.n1)/v(vin))
 wrdata pair_ac.txt gain
+
+* filter beside the live oscillator, same operating point
+alter lclampi = 1k
+alter lclampq = 1k
+op
+let node_live_op = v(xdut.xosc.ni)
+echo "node_live_op = $&node_live_op"
+ac dec 400 300k 3meg
+let gain_live = db(v(xdut.xbp.n1)/v(vin))
+wrdata pair_ac_live.txt gain_live
 echo "enable_us = 5"
 rusage time
 .endc

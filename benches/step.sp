@@ -9,6 +9,7 @@
 .include ../build/netlist/follower.spice
 .include ../build/netlist/integrator_cap.spice
 .include ../build/netlist/level_shifter.spice
+.include ../build/netlist/vcm_buffer.spice
 
 .param vdd=3.3 vdd_logic=1.2
 
@@ -35,8 +36,9 @@ xls4 vdd vdd_logic 0 code4 c4 c4b level_shifter
 * start-up sequence, bias and filter as in tone_analog
 xdelay vdd 0 en_hv ready readyb release releaseb start_delay
 xbias vdd 0 en_hv enb_hv readyb vbias vcm vstart bias_source
-xbp vdd 0 vbias vcm release releaseb vin bp_out lp_out c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b bandpass
-xrin vin vcm 0 rhigh w=0.5u l=150u b=0 m=1
+xbufbp vdd 0 vbias en_hv enb_hv vcm vcm_bp vcm_buffer
+xbp vdd 0 vbias vcm_bp release releaseb vin bp_out lp_out c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b bandpass
+xrin vin vcm_bp 0 rhigh w=0.5u l=150u b=0 m=1
 xwready ready 0 cparasitic C=30f
 xwreadyb readyb 0 cparasitic C=30f
 xwrelease release 0 cparasitic C=30f

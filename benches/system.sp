@@ -12,6 +12,7 @@
 .include ../build/netlist/integrator_cap.spice
 .include ../build/netlist/level_shifter.spice
 .include ../build/netlist/comparator.spice
+.include ../build/netlist/vcm_buffer.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vdd=3.3 vdd_logic=1.2

@@ -1,25 +1,26 @@
 * Quadrature oscillator
 
-.subckt quadrature vdd vss vbias vcm vstart release releaseb osc_i osc_q c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b
+.subckt quadrature vdd vss vbias vcm_buf vstart release releaseb osc_i osc_q c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b
 
 * negative resistance against damping on node i
-xgmq vdd vss vbias ni vcm ni c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota_negative
-xgm2 vdd vss vbias vcm ni ni c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota_damping
+xgmq vdd vss vbias ni vcm_buf ni c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota_negative
+xgm2 vdd vss vbias vcm_buf ni ni c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota_damping
 
 * integrator loop, as in the filter
-xgm3 vdd vss vbias vcm nq ni c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota
-xgm4 vdd vss vbias ni vcm nq c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota
+xgm3 vdd vss vbias vcm_buf nq ni c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota
+xgm4 vdd vss vbias ni vcm_buf nq c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota
 xc1 ni vss integrator_cap
 xc2 nq vss integrator_cap
 
 * hold switches
-* Until release rises node i sits 30 mV above vcm and node q on vcm. Release comes
+* Until release rises node i sits on vstart, 30 mV above the divider's vcm, and node q
+* on vcm_buf. Release comes
 * 2.5 to 5.0 us after en (bias bench, ff_hot to ss_cold), once vbias has settled, so the first cycle starts from a known
 * offset with the tails already at their current.
 xhold1n ni releaseb vstart vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 xhold1p ni release vstart vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
-xhold2n nq releaseb vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-xhold2p nq release vcm vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
+xhold2n nq releaseb vcm_buf vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+xhold2p nq release vcm_buf vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
 
 * outputs
 xf1 vdd vss vbias ni osc_i follower

@@ -16,15 +16,23 @@ xls4 vdd vdd_logic vss code4 c4 c4b level_shifter
 xdelay vdd vss en_hv ready readyb release releaseb start_delay
 xbias vdd vss en_hv enb_hv readyb vbias vcm vstart bias_source
 
+* buffered copies of vcm
+* The oscillator and the filter each take their own copy, so that the current that
+* either pushes into its reference cannot move the other's.
+xbufosc vdd vss vbias en_hv enb_hv vcm vcm_osc vcm_buffer
+xbufbp vdd vss vbias en_hv enb_hv vcm vcm_bp vcm_buffer
+
 * oscillator and filter
-xosc vdd vss vbias vcm vstart release releaseb osc_i osc_q c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b quadrature
-xbp vdd vss vbias vcm release releaseb vin bp_out lp_out c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b bandpass
+xosc vdd vss vbias vcm_osc vstart release releaseb osc_i osc_q c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b quadrature
+xbp vdd vss vbias vcm_bp release releaseb vin bp_out lp_out c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b bandpass
 
-* input bias, about 440 kOhm to vcm
-xrin vin vcm vss rhigh w=0.5u l=150u b=0 m=1
+* input bias, about 440 kOhm to the filter's vcm
+xrin vin vcm_bp vss rhigh w=0.5u l=150u b=0 m=1
 
-* squarer against a follower copy of vcm
-xfref vdd vss vbias vcm vcm_ref follower
+* squarer against a follower copy of the oscillator's vcm
+* Node i swings about vcm_osc, so its buffer offset moves the threshold with the sine
+* and does not skew the duty cycle.
+xfref vdd vss vbias vcm_osc vcm_ref follower
 xcmp vdd vdd_logic vss vbias osc_i vcm_ref osc_clk comparator
 
 * wire loads of the bias, enable, start-up and code routes
@@ -32,6 +40,8 @@ xcmp vdd vdd_logic vss vbias osc_i vcm_ref osc_clk comparator
 * source or the holds.
 xwb vbias vss cparasitic C=50f
 xwc vcm vss cparasitic C=50f
+xwcosc vcm_osc vss cparasitic C=50f
+xwcbp vcm_bp vss cparasitic C=50f
 xwen en_hv vss cparasitic C=30f
 xwenb enb_hv vss cparasitic C=30f
 xwready ready vss cparasitic C=30f

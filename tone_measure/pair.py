@@ -1,5 +1,9 @@
 """Pair bench figures: oscillator against filter"""
 
+import math
+
+import numpy
+
 from . import waveform
 from .bench import cpu_seconds, main, report, run_log, transient_ops
 
@@ -8,12 +12,44 @@ START_WINDOW = 5e-6
 # 1% and vcm within 1 mV of their values over the transient's last 20 us.
 VBIAS_OP_PCT = 1.0
 VCM_OP_V = 1e-3
+# The live .ac must run at the held .ac's operating point.
+NODE_OP_V = 1e-4
+
+
+def ripple_pp(t, v, frequency, start, stop):
+    """Largest peak-to-peak swing of v within one period, over the whole periods in [start, stop].
+    Taken a period at a time, so that a slow drift of v does not count as ripple."""
+    t, v = numpy.asarray(t, float), numpy.asarray(v, float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise waveform.MeasureError("time and value must be equal 1-D arrays")
+    if not (numpy.all(numpy.isfinite(t)) and numpy.all(numpy.isfinite(v))):
+        raise waveform.MeasureError("a time or value is not finite")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise waveform.MeasureError("the ripple frequency must be positive")
+    period = 1 / frequency
+    cycles = int((stop - start) / period)
+    if len(t) == 0 or start < t[0] or stop > t[-1] or cycles < 3:
+        raise waveform.MeasureError("the window holds fewer than three whole periods of the run")
+    swings = []
+    for index in range(cycles):
+        inside = (t >= start + index * period) & (t <= start + (index + 1) * period)
+        if numpy.count_nonzero(inside) < 8:
+            raise waveform.MeasureError("a period holds fewer than eight points")
+        swings.append(numpy.max(v[inside]) - numpy.min(v[inside]))
+    return float(max(swings))
+
+
+def difference_pct(reference, value):
+    """Distance of value from reference, in percent of reference."""
+    if not (math.isfinite(reference) and math.isfinite(value) and reference > 0):
+        raise waveform.MeasureError("the reference must be positive and both values finite")
+    return abs(value - reference) / reference * 100
 
 
 def measure(folder):
     log = run_log(folder, transient_op=True)
     enable = waveform.log_value(log, "enable_us") * 1e-6
-    t, (node, vcm, filtered, vin, vbias) = waveform.read_columns(folder / "pair_tran.txt", 5)
+    t, (node, vcm, filtered, vin, vbias, vcm_filter, vcm_oscillator) = waveform.read_columns(folder / "pair_tran.txt", 7)
     stop = t[-1]
     window = stop - 20e-6
     if window <= enable:
@@ -38,9 +74,20 @@ def measure(folder):
     if abs(vbias_shift) > VBIAS_OP_PCT or abs(vcm_shift) > VCM_OP_V:
         raise waveform.MeasureError(f"the .ac's operating point is not the running IP: vbias {vbias_shift:.3g}%, vcm {vcm_shift * 1e3:.3g} mV off the transient")
 
-    # filter response
+    # ripple on the buffered copies of vcm
+    vcm_ripple = ripple_pp(t, vcm_filter, f_osc, window, stop)
+    vcm_ripple_oscillator = ripple_pp(t, vcm_oscillator, f_osc, window, stop)
+
+    # filter response with the oscillator held
     frequencies, (gain,) = waveform.read_columns(folder / "pair_ac.txt", 1)
     f0, peak_gain, q = waveform.quality(frequencies, gain)
+
+    # filter response beside the live oscillator
+    node_shift = waveform.log_value(log, "node_live_op") - waveform.log_value(log, "node_op")
+    if abs(node_shift) > NODE_OP_V:
+        raise waveform.MeasureError(f"the live .ac's operating point is not the held one: node i {node_shift * 1e3:.3g} mV off")
+    frequencies_live, (gain_live,) = waveform.read_columns(folder / "pair_ac_live.txt", 1)
+    f0_live, _, q_live = waveform.quality(frequencies_live, gain_live)
 
     # tone through the filter, large signal
     tone_in = waveform.tone_amplitude(t, vin, f_osc, window)
@@ -63,6 +110,15 @@ def measure(folder):
     report("vbias_overshoot_pct", overshoot)
     report("excursion_i_mv", excursion_i * 1e3)
     report("excursion_bp_mv", excursion_bp * 1e3)
+    report("vcm_ripple_mv", vcm_ripple * 1e3)
+    report("vcm_ripple_osc_mv", vcm_ripple_oscillator * 1e3)
+    report("f0_live_mhz", f0_live / 1e6)
+    report("q_live", q_live)
+    report("live_ac_diff_pct", difference_pct(f0, f0_live))
+    report("buffer_offset_osc_mv", waveform.log_value(log, "buffer_offset_osc_v") * 1e3)
+    report("buffer_offset_bp_mv", waveform.log_value(log, "buffer_offset_bp_v") * 1e3)
+    report("buffer_current_osc_ua", waveform.log_value(log, "buffer_current_osc_a") * 1e6)
+    report("buffer_current_bp_ua", waveform.log_value(log, "buffer_current_bp_a") * 1e6)
     report("vbias_op_shift_pct", vbias_shift)
     report("vcm_op_shift_mv", vcm_shift * 1e3)
     report("transient_ops", transient_ops(log))
