@@ -60,6 +60,10 @@ celectrode electrode vin 10p
 * at ff_hot.
 * For the second, live .ac the inductors are raised to 1 kH. That opens the clamp at the
 * .ac's frequencies and leaves the DC circuit, and so the operating point, unchanged.
+* Where ngspice falls back to its transient operating point (ff_hot) the open clamp lets
+* the oscillator's nodes drift during that transient, by about 1 mV at ff_hot, so the post
+* script holds vbias and vcm tightly and the oscillator's nodes within 5 mV of the held
+* operating point, which no running oscillation can meet on both nodes at once.
 eclamp vcm_clamp 0 vcm 0 1
 rclampi xdut.xosc.ni clampi 1e15
 rclampq xdut.xosc.nq clampq 1e15
@@ -80,7 +84,7 @@ lclampq clampq vcm_clamp 1n
 
 .control
 set num_threads=1
-save v(xdut.xosc.ni) v(xdut.xbp.n1) v(vin) v(vcm) v(xdut.vbias) v(xdut.vcm_bp) v(xdut.vcm_osc)
+save v(xdut.xosc.ni) v(xdut.xosc.nq) v(xdut.xbp.n1) v(vin) v(vcm) v(xdut.vbias) v(xdut.vcm_bp) v(xdut.vcm_osc)
 tran 5n 85u 0 20n
 wrdata pair_tran.txt v(xdut.xosc.ni) v(vcm) v(xdut.xbp.n1) v(vin) v(xdut.vbias) v(xdut.vcm_bp) v(xdut.vcm_osc)
 * enabled operating point for the .ac, with the oscillator clamped
@@ -96,10 +100,12 @@ optran 1 1 1 100n 150u 0
 op
 let vbias_op = v(xdut.vbias)
 let vcm_op = v(vcm)
-let node_op = v(xdut.xosc.ni)
+let node_i_op = v(xdut.xosc.ni)
+let node_q_op = v(xdut.xosc.nq)
 echo "vbias_op = $&vbias_op"
 echo "vcm_op = $&vcm_op"
-echo "node_op = $&node_op"
+echo "node_i_op = $&node_i_op"
+echo "node_q_op = $&node_q_op"
 
 * print the offset and supply current of each vcm buffer
 let offset_osc = v(xdut.vcm_osc) - v(vcm)
@@ -120,8 +126,14 @@ wrdata pair_ac.txt gain
 alter lclampi = 1k
 alter lclampq = 1k
 op
-let node_live_op = v(xdut.xosc.ni)
-echo "node_live_op = $&node_live_op"
+let vbias_live_op = v(xdut.vbias)
+let vcm_live_op = v(vcm)
+let node_i_live_op = v(xdut.xosc.ni)
+let node_q_live_op = v(xdut.xosc.nq)
+echo "vbias_live_op = $&vbias_live_op"
+echo "vcm_live_op = $&vcm_live_op"
+echo "node_i_live_op = $&node_i_live_op"
+echo "node_q_live_op = $&node_q_live_op"
 ac dec 400 300k 3meg
 let gain_live = db(v(xdut.xbp.n1)/v(vin))
 wrdata pair_ac_live.txt gain_live

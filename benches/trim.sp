@@ -60,6 +60,7 @@ clp lp_out 0 2p
 * transient fallback. They are guesses only: Newton iterates on from them.
 .nodeset v(en_hv)={vdd} v(enb_hv)=0 v(ready)={vdd} v(readyb)=0 v(release)={vdd} v(releaseb)=0
 + v(vbias)=0.95 v(vcm)={vdd/2} v(xbp.n1)={vdd/2} v(xbp.n2)={vdd/2}
++ v(vcm_bp)={vdd/2} v(xbufbp.zero)={vdd/2} v(xbufbp.gate)={vdd-0.75} v(xbufbp.mirror)={vdd-0.9}
 
 .control
 set num_threads=1

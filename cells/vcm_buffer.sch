@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vcm buffer, two-stage unity-gain follower} -100 -260 0 0 0.4 0.4 {}
+T {vcm buffer} -100 -260 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -100 -180 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -100 -160 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -100 -140 0 0 {name=p3 lab=vbias}
@@ -12,7 +12,6 @@ C {devices/iopin.sym} -100 -120 0 0 {name=p4 lab=en}
 C {devices/iopin.sym} -100 -100 0 0 {name=p5 lab=enb}
 C {devices/iopin.sym} -100 -80 0 0 {name=p6 lab=in}
 C {devices/iopin.sym} -100 -60 0 0 {name=p7 lab=out}
-T {Supplies} 160 -140 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 160 -100 0 0 {name=l1 lab=vdd}
 N 160 -100 220 -100 {lab=vdd}
 N 220 -100 420 -100 {lab=vdd}
@@ -54,8 +53,8 @@ T {minimum switch,
 holds MP3 off while disabled} 560 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MP3 l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l8 lab=vdd}
-T {output stage, 3.3 uA, short for a small gate load,
-so the second pole stays near 4 times the loop crossover} 860 -60 0 0 0.2 0.2 {}
+T {output stage, 3.3 uA,
+short for a small load on gate} 860 -60 0 0 0.2 0.2 {}
 N 820 30 820 60 {lab=out}
 N 820 60 820 250 {lab=out}
 N 820 250 820 270 {lab=out}
@@ -79,14 +78,15 @@ N 320 240 420 240 {lab=tail}
 N 320 240 320 270 {lab=tail}
 C {devices/lab_wire.sym} 270 240 0 0 {name=l14 lab=tail}
 C {sg13g2_pr/cap_cmim.sym} 560 130 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-T {Miller capacitor, 0.1 pF,
-sets the crossover near 16 MHz at 0.5 pF load} 600 110 0 0 0.2 0.2 {}
+T {Miller capacitor, 0.1 pF, crossover 17 MHz
+at 0.5 pF load (.ac of the cell, tt)} 600 110 0 0 0.2 0.2 {}
 N 560 90 560 100 {lab=gate}
 N 560 160 560 180 {lab=zero}
 C {devices/lab_wire.sym} 560 170 0 0 {name=l28 lab=zero}
 C {sg13g2_pr/rhigh.sym} 560 210 0 0 {name=R1 w=0.5e-6 l=60e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {about 175 kOhm, puts the zero of C1
-in the left half plane, near the second pole} 600 200 0 0 0.2 0.2 {}
+T {about 175 kOhm, moves the zero of C1 into the left
+half plane: phase margin 61 degrees against 20 without
+(.ac of the cell at tt, 0.5 pF load)} 600 200 0 0 0.2 0.2 {}
 N 560 240 560 250 {lab=out}
 N 560 250 820 250 {lab=out}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=M3 l=6u w=0.9u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -134,3 +134,9 @@ N 820 400 1400 400 {lab=vss}
 N 1400 400 1500 400 {lab=vss}
 N 1500 400 1600 400 {lab=vss}
 C {devices/lab_pin.sym} 160 400 0 0 {name=l24 lab=vss}
+T {Measured on the schematic
+pair bench, 1 MHz ripple on the filter's copy: 0.51 mV pp at tt, 0.34 mV at ss_cold
+(0.15 and 0.11 mV on the oscillator's copy)
+offset against the divider: +0.59 mV at tt, +0.47 mV at ss_cold, +0.75 mV at ff_hot
+current: 4.46 uA at tt, 3.55 uA at ss_cold, 5.51 uA at ff_hot
+.ac of the cell with 0.5 pF: 1.84 kOhm at 1 MHz at tt, 2.32 kOhm and 55 degrees at ss_cold} 0 480 0 0 0.2 0.2 {}

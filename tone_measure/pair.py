@@ -12,8 +12,13 @@ START_WINDOW = 5e-6
 # 1% and vcm within 1 mV of their values over the transient's last 20 us.
 VBIAS_OP_PCT = 1.0
 VCM_OP_V = 1e-3
-# The live .ac must run at the held .ac's operating point.
-NODE_OP_V = 1e-4
+# The live .ac must run at the held .ac's operating point. The shared nodes must match
+# closely. The oscillator's nodes may drift a little where the operating point comes from
+# ngspice's transient fallback, but a running oscillation of 50 mV or more cannot keep
+# both quadrature nodes within 5 mV of the held point.
+LIVE_VBIAS_PCT = 0.1
+LIVE_VCM_V = 1e-4
+LIVE_NODE_V = 5e-3
 
 
 def ripple_pp(t, v, frequency, start, stop):
@@ -83,9 +88,11 @@ def measure(folder):
     f0, peak_gain, q = waveform.quality(frequencies, gain)
 
     # filter response beside the live oscillator
-    node_shift = waveform.log_value(log, "node_live_op") - waveform.log_value(log, "node_op")
-    if abs(node_shift) > NODE_OP_V:
-        raise waveform.MeasureError(f"the live .ac's operating point is not the held one: node i {node_shift * 1e3:.3g} mV off")
+    live_vbias_shift = (waveform.log_value(log, "vbias_live_op") / vbias_op - 1) * 100
+    live_vcm_shift = waveform.log_value(log, "vcm_live_op") - waveform.log_value(log, "vcm_op")
+    live_node_shift = max(abs(waveform.log_value(log, f"node_{name}_live_op") - waveform.log_value(log, f"node_{name}_op")) for name in "iq")
+    if abs(live_vbias_shift) > LIVE_VBIAS_PCT or abs(live_vcm_shift) > LIVE_VCM_V or live_node_shift > LIVE_NODE_V:
+        raise waveform.MeasureError(f"the live .ac's operating point is not the held one: vbias {live_vbias_shift:.3g}%, vcm {live_vcm_shift * 1e3:.3g} mV, oscillator nodes {live_node_shift * 1e3:.3g} mV off")
     frequencies_live, (gain_live,) = waveform.read_columns(folder / "pair_ac_live.txt", 1)
     f0_live, _, q_live = waveform.quality(frequencies_live, gain_live)
 
@@ -115,6 +122,7 @@ def measure(folder):
     report("f0_live_mhz", f0_live / 1e6)
     report("q_live", q_live)
     report("live_ac_diff_pct", difference_pct(f0, f0_live))
+    report("live_op_node_shift_mv", live_node_shift * 1e3)
     report("buffer_offset_osc_mv", waveform.log_value(log, "buffer_offset_osc_v") * 1e3)
     report("buffer_offset_bp_mv", waveform.log_value(log, "buffer_offset_bp_v") * 1e3)
     report("buffer_current_osc_ua", waveform.log_value(log, "buffer_current_osc_a") * 1e6)
