@@ -4,265 +4,268 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {triode half of the self-cascode} -40 50 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=p1 lab=vdd}
-C {devices/lab_pin.sym} -20 0 0 0 {name=p2 lab=g}
-C {devices/lab_pin.sym} 20 30 0 1 {name=p3 lab=x}
-C {devices/lab_pin.sym} 20 0 0 1 {name=p4 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M2 l=4u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {W/L 1/4 of M1 sets the core TC} 160 50 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=p5 lab=x}
-C {devices/lab_pin.sym} 180 0 0 0 {name=p6 lab=g}
-C {devices/lab_pin.sym} 220 30 0 1 {name=p7 lab=g}
-C {devices/lab_pin.sym} 220 0 0 1 {name=p8 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=M3 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {weak inversion, PTAT drop on x} 360 50 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=p9 lab=vdd}
-C {devices/lab_pin.sym} 380 0 0 0 {name=p10 lab=a}
-C {devices/lab_pin.sym} 420 30 0 1 {name=p11 lab=a}
-C {devices/lab_pin.sym} 420 0 0 1 {name=p12 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M4 l=2u w=160u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {four fingers of M3, ratio 4} 560 50 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=p13 lab=x}
-C {devices/lab_pin.sym} 580 0 0 0 {name=p14 lab=a}
-C {devices/lab_pin.sym} 620 30 0 1 {name=p15 lab=d4}
-C {devices/lab_pin.sym} 620 0 0 1 {name=p16 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {cascode holds M4 drain off vdd} 760 50 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=p17 lab=d4}
-C {devices/lab_pin.sym} 780 0 0 0 {name=p18 lab=g}
-C {devices/lab_pin.sym} 820 30 0 1 {name=p19 lab=ng}
-C {devices/lab_pin.sym} 820 0 0 1 {name=p20 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=M6 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {mirror diode} 960 50 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=p21 lab=ng}
-C {devices/lab_pin.sym} 980 0 0 0 {name=p22 lab=ng}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=p23 lab=vss}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=p24 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M7 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {feeds the self-cascode} 1160 50 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=p25 lab=s1}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=p26 lab=ng}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=p27 lab=vss}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=p28 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=M8 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {feeds M3} 1360 50 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 -30 0 1 {name=p29 lab=s2}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=p30 lab=ng}
-C {devices/lab_pin.sym} 1420 30 0 1 {name=p31 lab=vss}
-C {devices/lab_pin.sym} 1420 0 0 1 {name=p32 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M9 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cascode against vdd} -40 250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 170 0 1 {name=p33 lab=g}
-C {devices/lab_pin.sym} -20 200 0 0 {name=p34 lab=nc}
-C {devices/lab_pin.sym} 20 230 0 1 {name=p35 lab=s1}
-C {devices/lab_pin.sym} 20 200 0 1 {name=p36 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M14 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cascode against vdd} 160 250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 170 0 1 {name=p37 lab=a}
-C {devices/lab_pin.sym} 180 200 0 0 {name=p38 lab=nc}
-C {devices/lab_pin.sym} 220 230 0 1 {name=p39 lab=s2}
-C {devices/lab_pin.sym} 220 200 0 1 {name=p40 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=M15 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {half of M3 into the cascode bias} 360 250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420 170 0 1 {name=p41 lab=vdd}
-C {devices/lab_pin.sym} 380 200 0 0 {name=p42 lab=a}
-C {devices/lab_pin.sym} 420 230 0 1 {name=p43 lab=nc}
-C {devices/lab_pin.sym} 420 200 0 1 {name=p44 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=M16 l=40u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {long, nc near 1.5 V} 560 250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 170 0 1 {name=p45 lab=nc}
-C {devices/lab_pin.sym} 580 200 0 0 {name=p46 lab=nc}
-C {devices/lab_pin.sym} 620 230 0 1 {name=p47 lab=vss}
-C {devices/lab_pin.sym} 620 200 0 1 {name=p48 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=M17 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {copy of M3, feeds vx} 760 250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 820 170 0 1 {name=p49 lab=vdd}
-C {devices/lab_pin.sym} 780 200 0 0 {name=p50 lab=a}
-C {devices/lab_pin.sym} 820 230 0 1 {name=p51 lab=sx}
-C {devices/lab_pin.sym} 820 200 0 1 {name=p52 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 200 0 0 {name=M18 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {cascode, vx set by current only} 960 250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 170 0 1 {name=p53 lab=sx}
-C {devices/lab_pin.sym} 980 200 0 0 {name=p54 lab=g}
-C {devices/lab_pin.sym} 1020 230 0 1 {name=p55 lab=vx}
-C {devices/lab_pin.sym} 1020 200 0 1 {name=p56 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=M11 l=5.5u w=1.16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {upper diode, sets vbias level} 1160 250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220 170 0 1 {name=p57 lab=vx}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=p58 lab=vx}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=p59 lab=m}
-C {devices/lab_pin.sym} 1220 200 0 1 {name=p60 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 200 0 0 {name=M10 l=5.5u w=1.16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {lower diode, same as M11} 1360 250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 170 0 1 {name=p61 lab=m}
-C {devices/lab_pin.sym} 1380 200 0 0 {name=p62 lab=m}
-C {devices/lab_pin.sym} 1420 230 0 1 {name=p63 lab=vss}
-C {devices/lab_pin.sym} 1420 200 0 1 {name=p64 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M12 l=8u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {follower below its ZTC point} -40 450 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 370 0 1 {name=p65 lab=vdd}
-C {devices/lab_pin.sym} -20 400 0 0 {name=p66 lab=vx}
-C {devices/lab_pin.sym} 20 430 0 1 {name=p67 lab=vbias}
-C {devices/lab_pin.sym} 20 400 0 1 {name=p68 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 400 0 0 {name=M13 l=6u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {two tail units, tails mirror it} 160 450 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 370 0 1 {name=p69 lab=vbias}
-C {devices/lab_pin.sym} 180 400 0 0 {name=p70 lab=vbias}
-C {devices/lab_pin.sym} 220 430 0 1 {name=p71 lab=vss}
-C {devices/lab_pin.sym} 220 400 0 1 {name=p72 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=M19 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {start-up kick on a} 360 450 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420 370 0 1 {name=p73 lab=a}
-C {devices/lab_pin.sym} 380 400 0 0 {name=p74 lab=st}
-C {devices/lab_pin.sym} 420 430 0 1 {name=p75 lab=vss}
-C {devices/lab_pin.sym} 420 400 0 1 {name=p76 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=M20 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {start-up kick on g} 560 450 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 370 0 1 {name=p77 lab=g}
-C {devices/lab_pin.sym} 580 400 0 0 {name=p78 lab=st}
-C {devices/lab_pin.sym} 620 430 0 1 {name=p79 lab=vss}
-C {devices/lab_pin.sym} 620 400 0 1 {name=p80 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 400 0 0 {name=M21 l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {weak pull-up, about 0.1 uA} 760 450 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 820 370 0 1 {name=p81 lab=vdd}
-C {devices/lab_pin.sym} 780 400 0 0 {name=p82 lab=vcm}
-C {devices/lab_pin.sym} 820 430 0 1 {name=p83 lab=su}
-C {devices/lab_pin.sym} 820 400 0 1 {name=p84 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 400 0 0 {name=M22 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {pull-up off while disabled} 960 450 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 370 0 1 {name=p85 lab=su}
-C {devices/lab_pin.sym} 980 400 0 0 {name=p86 lab=enb}
-C {devices/lab_pin.sym} 1020 430 0 1 {name=p87 lab=st}
-C {devices/lab_pin.sym} 1020 400 0 1 {name=p88 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=M23 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {twice M6, releases st once running} 1160 450 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220 370 0 1 {name=p89 lab=st}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=p90 lab=ng}
-C {devices/lab_pin.sym} 1220 430 0 1 {name=p91 lab=vss}
-C {devices/lab_pin.sym} 1220 400 0 1 {name=p92 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 400 0 0 {name=M24 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {holds st low while disabled} 1360 450 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 370 0 1 {name=p93 lab=st}
-C {devices/lab_pin.sym} 1380 400 0 0 {name=p94 lab=enb}
-C {devices/lab_pin.sym} 1420 430 0 1 {name=p95 lab=vss}
-C {devices/lab_pin.sym} 1420 400 0 1 {name=p96 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=M25 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {power-down switch} -40 650 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 570 0 1 {name=p97 lab=ng}
-C {devices/lab_pin.sym} -20 600 0 0 {name=p98 lab=enb}
-C {devices/lab_pin.sym} 20 630 0 1 {name=p99 lab=vss}
-C {devices/lab_pin.sym} 20 600 0 1 {name=p100 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 600 0 0 {name=M26 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {power-down switch} 160 650 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 570 0 1 {name=p101 lab=vdd}
-C {devices/lab_pin.sym} 180 600 0 0 {name=p102 lab=en}
-C {devices/lab_pin.sym} 220 630 0 1 {name=p103 lab=g}
-C {devices/lab_pin.sym} 220 600 0 1 {name=p104 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=M27 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {power-down switch} 360 650 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420 570 0 1 {name=p105 lab=vdd}
-C {devices/lab_pin.sym} 380 600 0 0 {name=p106 lab=en}
-C {devices/lab_pin.sym} 420 630 0 1 {name=p107 lab=a}
-C {devices/lab_pin.sym} 420 600 0 1 {name=p108 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=M28 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {holds vx until the kick is over} 560 650 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 570 0 1 {name=p109 lab=vx}
-C {devices/lab_pin.sym} 580 600 0 0 {name=p110 lab=readyb}
-C {devices/lab_pin.sym} 620 630 0 1 {name=p111 lab=vss}
-C {devices/lab_pin.sym} 620 600 0 1 {name=p112 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=M29 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {tails off until ready} 760 650 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 820 570 0 1 {name=p113 lab=vbias}
-C {devices/lab_pin.sym} 780 600 0 0 {name=p114 lab=readyb}
-C {devices/lab_pin.sym} 820 630 0 1 {name=p115 lab=vss}
-C {devices/lab_pin.sym} 820 600 0 1 {name=p116 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 600 0 0 {name=M30 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {power-down switch} 960 650 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 570 0 1 {name=p117 lab=nc}
-C {devices/lab_pin.sym} 980 600 0 0 {name=p118 lab=enb}
-C {devices/lab_pin.sym} 1020 630 0 1 {name=p119 lab=vss}
-C {devices/lab_pin.sym} 1020 600 0 1 {name=p120 lab=vss}
-C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=R1 w=0.5e-6 l=140e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {divider top} -40 850 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 0 770 0 1 {name=p121 lab=vdd}
-C {devices/lab_pin.sym} 0 830 0 1 {name=p122 lab=r1}
-C {sg13g2_pr/rhigh.sym} 200 800 0 0 {name=R2 w=0.5e-6 l=135e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {top less the tap} 160 850 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 200 770 0 1 {name=p123 lab=r1}
-C {devices/lab_pin.sym} 200 830 0 1 {name=p124 lab=vstart}
-C {sg13g2_pr/rhigh.sym} 400 800 0 0 {name=R3 w=0.5e-6 l=5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {tap, vstart 30 mV above vcm} 360 850 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 400 770 0 1 {name=p125 lab=vstart}
-C {devices/lab_pin.sym} 400 830 0 1 {name=p126 lab=vcm}
-C {sg13g2_pr/rhigh.sym} 600 800 0 0 {name=R4 w=0.5e-6 l=140e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {divider bottom} 560 850 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 600 770 0 1 {name=p127 lab=vcm}
-C {devices/lab_pin.sym} 600 830 0 1 {name=p128 lab=r4}
-C {sg13g2_pr/rhigh.sym} 800 800 0 0 {name=R5 w=0.5e-6 l=140e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {divider bottom} 760 850 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 800 770 0 1 {name=p129 lab=r4}
-C {devices/lab_pin.sym} 800 830 0 1 {name=p130 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 800 0 0 {name=C1 model=cap_cmim w=52.0e-6 l=52.0e-6 m=1 spiceprefix=X}
-T {vcm decoupling, 4 pF} 960 850 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1000 770 0 1 {name=p131 lab=vcm}
-C {devices/lab_pin.sym} 1000 830 0 1 {name=p132 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 800 0 0 {name=C2 model=cap_cmim w=36.0e-6 l=36.0e-6 m=1 spiceprefix=X}
-T {vstart decoupling, 1.9 pF} 1160 850 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1200 770 0 1 {name=p133 lab=vstart}
-C {devices/lab_pin.sym} 1200 830 0 1 {name=p134 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 0 970 0 1 {name=p135 lab=x}
-C {devices/lab_pin.sym} 0 1030 0 1 {name=p136 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 1000 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 100 970 0 1 {name=p137 lab=g}
-C {devices/lab_pin.sym} 100 1030 0 1 {name=p138 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 1000 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 200 970 0 1 {name=p139 lab=a}
-C {devices/lab_pin.sym} 200 1030 0 1 {name=p140 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 1000 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 300 970 0 1 {name=p141 lab=d4}
-C {devices/lab_pin.sym} 300 1030 0 1 {name=p142 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 1000 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 400 970 0 1 {name=p143 lab=ng}
-C {devices/lab_pin.sym} 400 1030 0 1 {name=p144 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 1000 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 500 970 0 1 {name=p145 lab=s1}
-C {devices/lab_pin.sym} 500 1030 0 1 {name=p146 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1000 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 600 970 0 1 {name=p147 lab=s2}
-C {devices/lab_pin.sym} 600 1030 0 1 {name=p148 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 1000 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 700 970 0 1 {name=p149 lab=nc}
-C {devices/lab_pin.sym} 700 1030 0 1 {name=p150 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 1000 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 800 970 0 1 {name=p151 lab=sx}
-C {devices/lab_pin.sym} 800 1030 0 1 {name=p152 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 1000 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 900 970 0 1 {name=p153 lab=vx}
-C {devices/lab_pin.sym} 900 1030 0 1 {name=p154 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 1000 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 970 0 1 {name=p155 lab=m}
-C {devices/lab_pin.sym} 1000 1030 0 1 {name=p156 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 1000 0 0 {name=C21 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1100 970 0 1 {name=p157 lab=st}
-C {devices/lab_pin.sym} 1100 1030 0 1 {name=p158 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 1000 0 0 {name=C22 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 970 0 1 {name=p159 lab=su}
-C {devices/lab_pin.sym} 1200 1030 0 1 {name=p160 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 1000 0 0 {name=C23 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 970 0 1 {name=p161 lab=r1}
-C {devices/lab_pin.sym} 1300 1030 0 1 {name=p162 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 1000 0 0 {name=C24 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 970 0 1 {name=p163 lab=r4}
-C {devices/lab_pin.sym} 1400 1030 0 1 {name=p164 lab=vss}
-T {wire load estimates, 2 fF a net} 0 1050 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -200 -200 0 0 {name=p165 lab=vdd}
-C {devices/iopin.sym} -200 -180 0 0 {name=p166 lab=vss}
-C {devices/iopin.sym} -200 -160 0 0 {name=p167 lab=en}
-C {devices/iopin.sym} -200 -140 0 0 {name=p168 lab=enb}
-C {devices/iopin.sym} -200 -120 0 0 {name=p169 lab=readyb}
-C {devices/iopin.sym} -200 -100 0 0 {name=p170 lab=vbias}
-C {devices/iopin.sym} -200 -80 0 0 {name=p171 lab=vcm}
-C {devices/iopin.sym} -200 -60 0 0 {name=p172 lab=vstart}
+T {Bias source} -600 -640 0 0 0.4 0.4 {}
+T {A Vgs/R reference (M3, R6) feeds a flat current through the cascoded copy M7, M8 into the stacked diodes M11, M10.
+vx sits above the ZTC gate voltage of M13, and M12 follows it from vdd below its own ZTC point, so vbias rises with temperature.
+Figures are from the schematic, bias bench, run build/bias_tt unless another run is named.} -600 -590 0 0 0.2 0.2 {}
+N -600 -400 1900 -400 {lab=vdd}
+N -600 400 1900 400 {lab=vss}
+N -280 -330 -280 -400 {lab=vdd}
+N -280 -300 -260 -300 {lab=vdd}
+N -260 -300 -260 -400 {lab=vdd}
+N -280 -270 -280 -180 {lab=su}
+N -280 -150 -240 -150 {lab=vdd}
+N -240 -150 -240 -400 {lab=vdd}
+N -280 -120 -280 70 {lab=st}
+N -280 130 -280 400 {lab=vss}
+N -280 100 -260 100 {lab=vss}
+N -260 100 -260 400 {lab=vss}
+N -520 0 -280 0 {lab=st}
+N -520 0 -520 70 {lab=st}
+N -520 130 -520 400 {lab=vss}
+N -520 100 -540 100 {lab=vss}
+N -540 100 -540 400 {lab=vss}
+N -120 -100 -280 -100 {lab=st}
+N -80 -70 -80 400 {lab=vss}
+N -80 -100 -60 -100 {lab=vss}
+N -60 -100 -60 400 {lab=vss}
+N -80 -130 -80 -360 {lab=pg}
+N -80 -360 660 -360 {lab=pg}
+N -180 -330 -180 -400 {lab=vdd}
+N -180 -300 -160 -300 {lab=vdd}
+N -160 -300 -160 -400 {lab=vdd}
+N -180 -270 -180 -230 {lab=pg}
+N -180 -230 -80 -230 {lab=pg}
+N 80 -330 80 -400 {lab=vdd}
+N 80 -300 60 -300 {lab=vdd}
+N 60 -300 60 -400 {lab=vdd}
+N 120 -300 280 -300 {lab=pg}
+N 80 -270 80 -130 {lab=pg}
+N 80 -230 200 -230 {lab=pg}
+N 200 -230 200 -300 {lab=pg}
+N 200 -300 200 -360 {lab=pg}
+N 320 -330 320 -400 {lab=vdd}
+N 320 -300 340 -300 {lab=vdd}
+N 340 -300 340 -400 {lab=vdd}
+N 320 -270 320 70 {lab=d1}
+N 120 -100 320 -100 {lab=d1}
+N 80 -100 60 -100 {lab=vss}
+N 60 -100 60 400 {lab=vss}
+N 80 -70 80 170 {lab=vr}
+N 80 230 80 400 {lab=vss}
+N 280 100 80 100 {lab=vr}
+N 320 130 320 400 {lab=vss}
+N 320 100 340 100 {lab=vss}
+N 340 100 340 400 {lab=vss}
+N 80 150 -340 150 {lab=vr}
+N -340 150 -340 100 {lab=vr}
+N -340 100 -320 100 {lab=vr}
+N 80 150 460 150 {lab=vr}
+N 460 150 460 100 {lab=vr}
+N 460 100 480 100 {lab=vr}
+N 220 220 220 150 {lab=vr}
+N 220 280 220 400 {lab=vss}
+N 220 250 240 250 {lab=vss}
+N 240 250 240 400 {lab=vss}
+N 420 -180 420 -400 {lab=vdd}
+N 420 -150 440 -150 {lab=vdd}
+N 440 -150 440 -400 {lab=vdd}
+N 420 -120 420 -60 {lab=pc}
+N 420 -60 520 -60 {lab=pc}
+N 520 -330 520 -400 {lab=vdd}
+N 520 -300 540 -300 {lab=vdd}
+N 540 -300 540 -400 {lab=vdd}
+N 520 -270 520 70 {lab=pc}
+N 480 -300 460 -300 {lab=pc}
+N 460 -300 460 -200 {lab=pc}
+N 460 -200 520 -200 {lab=pc}
+N 520 130 520 400 {lab=vss}
+N 520 100 540 100 {lab=vss}
+N 540 100 540 400 {lab=vss}
+N 660 -360 660 -300 {lab=pg}
+N 660 -300 680 -300 {lab=pg}
+N 720 -330 720 -400 {lab=vdd}
+N 720 -300 740 -300 {lab=vdd}
+N 740 -300 740 -400 {lab=vdd}
+N 720 -270 720 -130 {lab=s3}
+N 680 -100 520 -100 {lab=pc}
+N 720 -100 760 -100 {lab=vdd}
+N 760 -100 760 -400 {lab=vdd}
+N 720 -70 720 220 {lab=vx}
+N 720 280 720 400 {lab=vss}
+N 720 250 740 250 {lab=vss}
+N 740 250 740 400 {lab=vss}
+N 720 0 1060 0 {lab=vx}
+N 920 0 920 70 {lab=vx}
+N 880 100 860 100 {lab=vx}
+N 860 100 860 40 {lab=vx}
+N 860 40 920 40 {lab=vx}
+N 920 130 920 220 {lab=m}
+N 880 250 860 250 {lab=m}
+N 860 250 860 180 {lab=m}
+N 860 180 920 180 {lab=m}
+N 920 280 920 400 {lab=vss}
+N 920 100 940 100 {lab=vss}
+N 940 100 940 400 {lab=vss}
+N 920 250 940 250 {lab=vss}
+N 1060 0 1060 -200 {lab=vx}
+N 1060 -200 1080 -200 {lab=vx}
+N 1060 0 1060 100 {lab=vx}
+N 1060 100 1080 100 {lab=vx}
+N 1120 -230 1120 -400 {lab=vdd}
+N 1120 -200 1140 -200 {lab=vss}
+N 1140 -200 1140 400 {lab=vss}
+N 1120 -170 1120 70 {lab=vbias}
+N 1120 130 1120 400 {lab=vss}
+N 1120 100 1140 100 {lab=vss}
+N 1120 -50 1320 -50 {lab=vbias}
+N 1320 -50 1320 70 {lab=vbias}
+N 1320 -50 1400 -50 {lab=vbias}
+N 1320 130 1320 400 {lab=vss}
+N 1320 100 1340 100 {lab=vss}
+N 1340 100 1340 400 {lab=vss}
+N 1500 -330 1500 -400 {lab=vdd}
+N 1500 -270 1500 -210 {lab=r1}
+N 1500 -150 1500 -90 {lab=vstart}
+N 1500 -30 1500 30 {lab=vcm}
+N 1500 90 1500 150 {lab=r4}
+N 1500 210 1500 400 {lab=vss}
+N 1500 0 1650 0 {lab=vcm}
+N 1650 0 1650 70 {lab=vcm}
+N 1650 130 1650 400 {lab=vss}
+N 1650 0 1720 0 {lab=vcm}
+N 1500 -120 1800 -120 {lab=vstart}
+N 1800 -120 1800 70 {lab=vstart}
+N 1800 130 1800 400 {lab=vss}
+N 1800 -120 1860 -120 {lab=vstart}
+C {devices/lab_wire.sym} -280 -230 0 0 {name=w1 sig_type=std_logic lab=su}
+C {devices/lab_wire.sym} -400 0 0 0 {name=w2 sig_type=std_logic lab=st}
+C {devices/lab_wire.sym} 300 -360 0 0 {name=w3 sig_type=std_logic lab=pg}
+C {devices/lab_wire.sym} 320 -200 0 0 {name=w4 sig_type=std_logic lab=d1}
+C {devices/lab_wire.sym} 0 150 0 0 {name=w5 sig_type=std_logic lab=vr}
+C {devices/lab_wire.sym} 520 -150 0 0 {name=w6 sig_type=std_logic lab=pc}
+C {devices/lab_wire.sym} 720 -200 0 0 {name=w7 sig_type=std_logic lab=s3}
+C {devices/lab_wire.sym} 800 0 0 0 {name=w8 sig_type=std_logic lab=vx}
+C {devices/lab_wire.sym} 920 150 0 0 {name=w9 sig_type=std_logic lab=m}
+C {devices/lab_wire.sym} 1500 -240 0 0 {name=w10 sig_type=std_logic lab=r1}
+C {devices/lab_wire.sym} 1500 120 0 0 {name=w11 sig_type=std_logic lab=r4}
+C {devices/iopin.sym} -600 -400 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -600 400 0 1 {name=p2 lab=vss}
+C {devices/iopin.sym} -600 -500 0 1 {name=p3 lab=en}
+C {devices/iopin.sym} -600 -470 0 1 {name=p4 lab=enb}
+C {devices/iopin.sym} -600 -440 0 1 {name=p5 lab=readyb}
+C {devices/iopin.sym} 1400 -50 0 0 {name=p6 lab=vbias}
+C {devices/iopin.sym} 1720 0 0 0 {name=p7 lab=vcm}
+C {devices/iopin.sym} 1860 -120 0 0 {name=p8 lab=vstart}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -300 0 0 {name=M21 l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak pull-up, about 0.1 uA} -460 -340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -320 -300 0 0 {name=l1 sig_type=std_logic lab=vcm}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -150 0 0 {name=M22 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pull-up off while disabled} -500 -200 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -320 -150 0 0 {name=l2 sig_type=std_logic lab=enb}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 100 0 0 {name=M23 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {a third of M3, sinks st
+well past the pull-up once vr runs} -460 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 100 0 1 {name=M24 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds st low while disabled} -600 250 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -480 100 0 1 {name=l3 sig_type=std_logic lab=enb}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 -100 0 0 {name=M19 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {start-up kick on pg} -130 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 -300 0 0 {name=M25 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {power-down of the mirrors} -220 -460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -220 -300 0 0 {name=l4 sig_type=std_logic lab=en}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 1 {name=M2 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror diode, long for matching} 20 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=M1 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {equal to M2, feeds M3} 260 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -100 0 1 {name=M4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {puts Vgs of M3 across R6} 130 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=M3 l=1u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {wide, weak inversion: its Vgs falls
+about as fast as rhigh, 2300 ppm/K,
+so vr/R6 stays within 1% at tt} 360 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 80 200 0 0 {name=R6 w=0.5e-6 l=152e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {sets the feed, 1.07 uA at tt;
+vbias 0.956 V} -150 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 250 0 0 {name=M27 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {power-down} 160 300 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 180 250 0 0 {name=l5 sig_type=std_logic lab=enb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -150 0 0 {name=M26 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {power-down} 370 -200 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 380 -150 0 0 {name=l6 sig_type=std_logic lab=en}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -300 0 0 {name=M5 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {narrow diode: pc a full
+Vgs below vdd, M7 held saturated} 430 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 100 0 0 {name=M6 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {a third of M3} 530 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 0 {name=M7 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1:1 copy of the feed} 740 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -100 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode: M7 sees no supply step,
+vbias 1.2 mV over 3.0 to 3.6 V} 780 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 250 0 0 {name=M28 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds vx until the kick is over} 560 310 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 680 250 0 0 {name=l7 sig_type=std_logic lab=readyb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=M11 l=6u w=0.9u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {upper diode, tail type} 960 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 250 0 0 {name=M10 l=6u w=0.9u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {lower diode, same as M11:
+vx about 2.17 V, 1 V above
+M13's ZTC gate voltage} 960 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -200 0 0 {name=M12 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {follower below its ZTC point;
+long against DIBL from vdd} 1160 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=M13 l=20u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {above its ZTC point, about 3 uA;
+its W/L against M12's sets the slope} 1160 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 100 0 0 {name=M29 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tails off until ready} 1270 170 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1280 100 0 0 {name=l8 sig_type=std_logic lab=readyb}
+C {sg13g2_pr/rhigh.sym} 1500 -300 0 0 {name=R1 w=0.5e-6 l=140e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {divider top} 1520 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1500 -180 0 0 {name=R2 w=0.5e-6 l=135e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {top less the tap} 1520 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1500 -60 0 0 {name=R3 w=0.5e-6 l=5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {tap, vstart 30 mV above vcm} 1520 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1500 60 0 0 {name=R4 w=0.5e-6 l=140e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {divider bottom} 1520 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1500 180 0 0 {name=R5 w=0.5e-6 l=140e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {divider bottom} 1520 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1650 100 0 0 {name=C1 model=cap_cmim w=52.0e-6 l=52.0e-6 m=1 spiceprefix=X}
+T {vcm decoupling, 4 pF} 1670 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 100 0 0 {name=C2 model=cap_cmim w=36.0e-6 l=36.0e-6 m=1 spiceprefix=X}
+T {vstart decoupling, 1.9 pF} 1820 90 0 0 0.2 0.2 {}
+T {wire load estimates, 2 fF a net} -600 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -500 600 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} -500 570 0 1 {name=l10 lab=pg}
+C {devices/lab_pin.sym} -500 630 0 1 {name=l11 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -400 600 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} -400 570 0 1 {name=l12 lab=d1}
+C {devices/lab_pin.sym} -400 630 0 1 {name=l13 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -300 600 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} -300 570 0 1 {name=l14 lab=vr}
+C {devices/lab_pin.sym} -300 630 0 1 {name=l15 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -200 600 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} -200 570 0 1 {name=l16 lab=pc}
+C {devices/lab_pin.sym} -200 630 0 1 {name=l17 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -100 600 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} -100 570 0 1 {name=l18 lab=s3}
+C {devices/lab_pin.sym} -100 630 0 1 {name=l19 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 0 570 0 1 {name=l20 lab=vx}
+C {devices/lab_pin.sym} 0 630 0 1 {name=l21 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 600 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 100 570 0 1 {name=l22 lab=m}
+C {devices/lab_pin.sym} 100 630 0 1 {name=l23 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 200 570 0 1 {name=l24 lab=st}
+C {devices/lab_pin.sym} 200 630 0 1 {name=l25 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 300 570 0 1 {name=l26 lab=su}
+C {devices/lab_pin.sym} 300 630 0 1 {name=l27 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 400 570 0 1 {name=l28 lab=r1}
+C {devices/lab_pin.sym} 400 630 0 1 {name=l29 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 600 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 500 570 0 1 {name=l30 lab=r4}
+C {devices/lab_pin.sym} 500 630 0 1 {name=l31 lab=vss}
