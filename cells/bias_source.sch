@@ -184,7 +184,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=M3 l=1u w=60u ng=6 m=1 model=sg
 T {wide, weak inversion: its Vgs falls
 about as fast as rhigh, 2300 ppm/K,
 so vr/R6 stays within 1% at tt} 360 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 80 200 0 0 {name=R6 w=0.5e-6 l=152e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 80 200 0 0 {name=R6 w=0.5e-6 l=167e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {sets the feed, 1.07 uA at tt;
 vbias 0.956 V} -150 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 250 0 0 {name=M27 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -212,7 +212,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 900 250 0 0 {name=M10 l=6u w=0.9u ng=3 m=1 model=
 T {lower diode, same as M11:
 vx about 2.17 V, 1 V above
 M13's ZTC gate voltage} 960 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -200 0 0 {name=M12 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -200 0 0 {name=M12 l=4u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {follower below its ZTC point;
 long against DIBL from vdd} 1160 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=M13 l=20u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
