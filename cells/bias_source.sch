@@ -7,9 +7,9 @@ E {}
 T {Bias source} -600 -640 0 0 0.4 0.4 {}
 T {A Vgs/R reference (M3, R6) feeds a flat current through the cascoded copy M7, M8 into the stacked diodes M11, M10.
 vx sits above the ZTC gate voltage of M13, and M12 follows it from vdd below its own ZTC point, so vbias rises with temperature.
-Figures are from the schematic, bias bench, run build/bias_tt unless another run is named.} -600 -590 0 0 0.2 0.2 {}
-N -600 -400 1900 -400 {lab=vdd}
-N -600 400 1900 400 {lab=vss}
+Figures are from the schematic, bias bench at tt (run build/bias_tt) unless another corner is named.} -600 -590 0 0 0.2 0.2 {}
+N -600 -400 2400 -400 {lab=vdd}
+N -600 400 2400 400 {lab=vss}
 N -280 -330 -280 -400 {lab=vdd}
 N -280 -300 -260 -300 {lab=vdd}
 N -260 -300 -260 -400 {lab=vdd}
@@ -124,20 +124,20 @@ N 1320 -50 1400 -50 {lab=vbias}
 N 1320 130 1320 400 {lab=vss}
 N 1320 100 1340 100 {lab=vss}
 N 1340 100 1340 400 {lab=vss}
-N 1500 -330 1500 -400 {lab=vdd}
-N 1500 -270 1500 -210 {lab=r1}
-N 1500 -150 1500 -90 {lab=vstart}
-N 1500 -30 1500 30 {lab=vcm}
-N 1500 90 1500 150 {lab=r4}
-N 1500 210 1500 400 {lab=vss}
-N 1500 0 1650 0 {lab=vcm}
-N 1650 0 1650 70 {lab=vcm}
-N 1650 130 1650 400 {lab=vss}
-N 1650 0 1720 0 {lab=vcm}
-N 1500 -120 1800 -120 {lab=vstart}
-N 1800 -120 1800 70 {lab=vstart}
-N 1800 130 1800 400 {lab=vss}
-N 1800 -120 1860 -120 {lab=vstart}
+N 1800 -330 1800 -400 {lab=vdd}
+N 1800 -270 1800 -210 {lab=r1}
+N 1800 -150 1800 -90 {lab=vstart}
+N 1800 -30 1800 30 {lab=vcm}
+N 1800 90 1800 150 {lab=r4}
+N 1800 210 1800 400 {lab=vss}
+N 1800 0 1950 0 {lab=vcm}
+N 1950 0 1950 70 {lab=vcm}
+N 1950 130 1950 400 {lab=vss}
+N 1950 0 2020 0 {lab=vcm}
+N 1800 -120 2200 -120 {lab=vstart}
+N 2200 -120 2200 70 {lab=vstart}
+N 2200 130 2200 400 {lab=vss}
+N 2200 -120 2260 -120 {lab=vstart}
 C {devices/lab_wire.sym} -280 -230 0 0 {name=w1 sig_type=std_logic lab=su}
 C {devices/lab_wire.sym} -400 0 0 0 {name=w2 sig_type=std_logic lab=st}
 C {devices/lab_wire.sym} 300 -360 0 0 {name=w3 sig_type=std_logic lab=pg}
@@ -147,21 +147,21 @@ C {devices/lab_wire.sym} 520 -150 0 0 {name=w6 sig_type=std_logic lab=pc}
 C {devices/lab_wire.sym} 720 -200 0 0 {name=w7 sig_type=std_logic lab=s3}
 C {devices/lab_wire.sym} 800 0 0 0 {name=w8 sig_type=std_logic lab=vx}
 C {devices/lab_wire.sym} 920 150 0 0 {name=w9 sig_type=std_logic lab=m}
-C {devices/lab_wire.sym} 1500 -240 0 0 {name=w10 sig_type=std_logic lab=r1}
-C {devices/lab_wire.sym} 1500 120 0 0 {name=w11 sig_type=std_logic lab=r4}
+C {devices/lab_wire.sym} 1800 -240 0 0 {name=w10 sig_type=std_logic lab=r1}
+C {devices/lab_wire.sym} 1800 120 0 0 {name=w11 sig_type=std_logic lab=r4}
 C {devices/iopin.sym} -600 -400 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -600 400 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} -600 -500 0 1 {name=p3 lab=en}
 C {devices/iopin.sym} -600 -470 0 1 {name=p4 lab=enb}
 C {devices/iopin.sym} -600 -440 0 1 {name=p5 lab=readyb}
 C {devices/iopin.sym} 1400 -50 0 0 {name=p6 lab=vbias}
-C {devices/iopin.sym} 1720 0 0 0 {name=p7 lab=vcm}
-C {devices/iopin.sym} 1860 -120 0 0 {name=p8 lab=vstart}
+C {devices/iopin.sym} 2020 0 0 0 {name=p7 lab=vcm}
+C {devices/iopin.sym} 2260 -120 0 0 {name=p8 lab=vstart}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 -300 0 0 {name=M21 l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {weak pull-up, about 0.1 uA} -460 -340 0 0 0.2 0.2 {}
+T {weak pull-up, about 0.1 uA} -590 -295 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -320 -300 0 0 {name=l1 sig_type=std_logic lab=vcm}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 -150 0 0 {name=M22 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {pull-up off while disabled} -500 -200 0 0 0.2 0.2 {}
+T {pull-up off while disabled} -590 -160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -320 -150 0 0 {name=l2 sig_type=std_logic lab=enb}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 100 0 0 {name=M23 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {a third of M3, sinks st
@@ -181,17 +181,18 @@ T {equal to M2, feeds M3} 260 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 -100 0 1 {name=M4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {puts Vgs of M3 across R6} 130 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=M3 l=1u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {wide, weak inversion: its Vgs falls
-about as fast as rhigh, 2300 ppm/K,
-so vr/R6 stays within 1% at tt} 360 170 0 0 0.2 0.2 {}
+T {wide, in weak inversion: its Vgs falls about
+as fast as rhigh (-2300 ppm/K), so the feed stays
+within 1.8% from -20 to 85 C (2.2% at ss_cold)} 350 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 80 200 0 0 {name=R6 w=0.5e-6 l=167e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {sets the feed, 1.07 uA at tt;
-vbias 0.956 V} -150 200 0 0 0.2 0.2 {}
+T {sets the feed,
+0.97 uA, for vbias 0.957 V
+and a 336 nA unit tail} -150 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 250 0 0 {name=M27 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {power-down} 160 300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 180 250 0 0 {name=l5 sig_type=std_logic lab=enb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -150 0 0 {name=M26 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {power-down} 370 -200 0 0 0.2 0.2 {}
+T {power-down} 330 -230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 380 -150 0 0 {name=l6 sig_type=std_logic lab=en}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -300 0 0 {name=M5 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {narrow diode: pc a full
@@ -201,40 +202,45 @@ T {a third of M3} 530 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 0 {name=M7 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {1:1 copy of the feed} 740 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -100 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {cascode: M7 sees no supply step,
-vbias 1.2 mV over 3.0 to 3.6 V} 780 -140 0 0 0.2 0.2 {}
+T {cascode: vbias moves 1.14 mV
+from 3.0 to 3.6 V} 780 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 250 0 0 {name=M28 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {holds vx until the kick is over} 560 310 0 0 0.2 0.2 {}
+T {holds vx until the kick is over} 560 290 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 680 250 0 0 {name=l7 sig_type=std_logic lab=readyb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=M11 l=6u w=0.9u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {upper diode, tail type} 960 50 0 0 0.2 0.2 {}
+T {upper diode} 950 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 250 0 0 {name=M10 l=6u w=0.9u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {lower diode, same as M11:
-vx about 2.17 V, 1 V above
-M13's ZTC gate voltage} 960 200 0 0 0.2 0.2 {}
+vx 2.13 V, 0.93 V above M13's
+ZTC gate voltage of 1.20 V} 960 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -200 0 0 {name=M12 l=4u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {follower below its ZTC point;
-long against DIBL from vdd} 1160 -260 0 0 0.2 0.2 {}
+T {follower 78 mV below its ZTC Vgs (1.28 V
+at its own source voltage) at -20 C; 2 um wide
+gave 36 mV. Long against DIBL from vdd:
+0.5 um moved vbias 12 mV over the supply} 1160 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=M13 l=20u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {above its ZTC point, about 3 uA;
-its W/L against M12's sets the slope} 1160 150 0 0 0.2 0.2 {}
+T {above its ZTC point, about 3 uA. Its W/L
+against M12's sets the slope: one ota's gm
+within 3.2% from -20 to 85 C, feed held} 1160 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 100 0 0 {name=M29 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {tails off until ready} 1270 170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1280 100 0 0 {name=l8 sig_type=std_logic lab=readyb}
-C {sg13g2_pr/rhigh.sym} 1500 -300 0 0 {name=R1 w=0.5e-6 l=140e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {divider top} 1520 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1500 -180 0 0 {name=R2 w=0.5e-6 l=135e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {top less the tap} 1520 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1500 -60 0 0 {name=R3 w=0.5e-6 l=5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {tap, vstart 30 mV above vcm} 1520 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1500 60 0 0 {name=R4 w=0.5e-6 l=140e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {divider bottom} 1520 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1500 180 0 0 {name=R5 w=0.5e-6 l=140e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {divider bottom} 1520 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1650 100 0 0 {name=C1 model=cap_cmim w=52.0e-6 l=52.0e-6 m=1 spiceprefix=X}
-T {vcm decoupling, 4 pF} 1670 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 100 0 0 {name=C2 model=cap_cmim w=36.0e-6 l=36.0e-6 m=1 spiceprefix=X}
-T {vstart decoupling, 1.9 pF} 1820 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 -300 0 0 {name=R1 w=0.5e-6 l=140e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {divider top} 1820 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 -180 0 0 {name=R2 w=0.5e-6 l=135e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {top less the tap} 1820 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 -60 0 0 {name=R3 w=0.5e-6 l=5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {tap, vstart 30 mV above vcm} 1820 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 60 0 0 {name=R4 w=0.5e-6 l=140e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {divider bottom} 1820 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 180 0 0 {name=R5 w=0.5e-6 l=140e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {divider bottom} 1820 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1950 100 0 0 {name=C1 model=cap_cmim w=52.0e-6 l=52.0e-6 m=1 spiceprefix=X}
+T {vcm decoupling,
+4 pF} 1970 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 100 0 0 {name=C2 model=cap_cmim w=36.0e-6 l=36.0e-6 m=1 spiceprefix=X}
+T {vstart decoupling,
+1.9 pF} 2220 90 0 0 0.2 0.2 {}
 T {wire load estimates, 2 fF a net} -600 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -500 600 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} -500 570 0 1 {name=l10 lab=pg}
