@@ -42,6 +42,9 @@ Ren_a en_drive en_a 1k
 Renb_a enb_drive enb_a 1k
 Xdelay_a vdd_a 0 en_a ready_a readyb_a release_a releaseb_a start_delay
 Xa vdd_a 0 en_a enb_a readyb_a vbias_a vcm_a vstart_a bias_source
+* enable routes, as in tone_analog
+Xwen_a en_a 0 cparasitic C=30f
+Xwenb_a enb_a 0 cparasitic C=30f
 Xwready_a readyb_a 0 cparasitic C=30f
 Xtails_a vtails_a vlogic_a 0 vbias_a vcm_a c0_a c1_a c2_a c3_a c4_a c0b_a c1b_a c2b_a c3b_a c4b_a ip_tails
 
@@ -115,7 +118,10 @@ X13 d13 g13 0 0 sg13_hv_nmos w=0.6u l=20u ng=1 m=1
 set num_threads=1
 save v(vbias_a) v(vbias_b) v(vbias_c) i(Vsup_a) i(Vtail_a) v(vdd_a) v(ready_a) v(release_a)
 echo "running 90 us transient"
-tran 20n 90u 0 100n
+
+* Cap the step at 50 ns. At 100 ns the run stopped with "timestep too small" on en_a
+* about 1 us after enable at tt, and during the supply ramp with the follower fault.
+tran 20n 90u 0 50n
 
 * preset every measure, because a failed one leaves its old value
 let t_power = -1
@@ -232,7 +238,7 @@ set hold_text = "$&hold_27"
 echo "temp vx vbias gm_live gm_held vx_held feed" > bias_temps.txt
 foreach celsius -20 0 27 55 85
   option temp=$celsius
-  dc ihold 0.3u 3u 50n
+  dc ihold 0.5u 2u 50n
   let vx_live = v(xl.vx)[0]
   let feed = -1
   meas dc feed when v(xh.vx)=$&vx_live
