@@ -116,6 +116,12 @@ X13 d13 g13 0 0 sg13_hv_nmos w=0.6u l=20u ng=1 m=1
 
 .control
 set num_threads=1
+* measure one ota's gm at the corner's own temperature and supply, for gm_ratio
+echo "gm at the corner's own temperature"
+dc vdiff -1m 1m 1m
+let gm_corner = abs(i(vout_l)[2] - i(vout_l)[0]) / 2m
+print gm_corner
+
 save v(vbias_a) v(vbias_b) v(vbias_c) i(Vsup_a) i(Vtail_a) v(vdd_a) v(ready_a) v(release_a)
 echo "running 90 us transient"
 
@@ -216,6 +222,11 @@ wrdata bias_tran.txt v(vbias_a)
 * Values pass between analyses as text variables, because each analysis opens a new plot.
 echo "operating points from -20 to 85 C"
 delete all
+
+* switch off instances B and C, which serve only the transient
+* At ss_cold their operating points sent the 0 C analysis into ngspice's transient fallback.
+alter vsup_b dc = 0
+alter vsup_c dc = 0
 save v(xl.vx) v(vbias_l) v(xh.vx) i(vout_l) i(vout_h) i(vd12) i(vd13)
 option temp=27
 op

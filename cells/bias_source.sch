@@ -5,8 +5,10 @@ V {}
 S {}
 E {}
 T {Bias source} -600 -640 0 0 0.4 0.4 {}
-T {A Vgs/R reference (M3, R6) feeds a flat current through the cascoded copy M7, M8 into the stacked diodes M11, M10.
+T {A Vgs/R reference (M3 on R6, rppd) runs at three times the feed, and the cascoded copy M7, M8 takes a third of it into the stacked diodes M11, M10.
 vx sits above the ZTC gate voltage of M13, and M12 follows it from vdd below its own ZTC point, so vbias rises with temperature.
+One ota's gm at code 14 is 0.893 and 1.069 times tt at ss_cold and ff_hot (gm_ratio). With rhigh in R6 it was 0.80 and 1.18.
+The cell draws 12.2 uA at tt, 11.8 uA at ss_cold and 13.3 uA at ff_hot, divider included.
 Figures are from the schematic, bias bench at tt (run build/bias_tt) unless another corner is named.} -600 -590 0 0 0.2 0.2 {}
 N -600 -400 2400 -400 {lab=vdd}
 N -600 400 2400 400 {lab=vss}
@@ -67,6 +69,10 @@ N 220 220 220 150 {lab=vr}
 N 220 280 220 400 {lab=vss}
 N 220 250 240 250 {lab=vss}
 N 240 250 240 400 {lab=vss}
+N 200 -30 200 -100 {lab=d1}
+N 200 0 240 0 {lab=vss}
+N 200 30 240 30 {lab=vss}
+N 240 0 240 250 {lab=vss}
 N 420 -180 420 -400 {lab=vdd}
 N 420 -150 440 -150 {lab=vdd}
 N 440 -150 440 -400 {lab=vdd}
@@ -164,8 +170,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -300 -150 0 0 {name=M22 l=0.4u w=0.3u ng=1 m=1 mo
 T {pull-up off while disabled} -590 -160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -320 -150 0 0 {name=l2 sig_type=std_logic lab=enb}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 100 0 0 {name=M23 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {a third of M3, sinks st
-well past the pull-up once vr runs} -460 170 0 0 0.2 0.2 {}
+T {sinks st well past the
+pull-up once vr runs} -460 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -500 100 0 1 {name=M24 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {holds st low while disabled} -600 250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -480 100 0 1 {name=l3 sig_type=std_logic lab=enb}
@@ -174,33 +180,43 @@ T {start-up kick on pg} -130 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -300 0 0 {name=M25 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {power-down of the mirrors} -220 -460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -220 -300 0 0 {name=l4 sig_type=std_logic lab=en}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 1 {name=M2 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {mirror diode, long for matching} 20 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=M1 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 1 {name=M2 l=4u w=4u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
+T {mirror diode, three units of M7, long for matching} 20 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=M1 l=4u w=4u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 T {equal to M2, feeds M3} 260 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 -100 0 1 {name=M4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {puts Vgs of M3 across R6} 130 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=M3 l=1u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {wide, in weak inversion: its Vgs falls about
-as fast as rhigh (-2300 ppm/K), so the feed stays
-within 1.8% from -20 to 85 C (2.2% at ss_cold)} 350 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 80 200 0 0 {name=R6 w=0.5e-6 l=167e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {sets the feed,
-0.97 uA, for vbias 0.957 V
-and a 336 nA unit tail} -150 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=M3 l=2u w=0.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {moderate inversion at 2.9 uA (vr 0.97 V), where
+its Vgs follows rppd: feed within 0.5% from -20
+to 85 C. Its Vth shift takes up half of rppd's
+spread: feed at 27 C is 0.948 and 1.062 times tt
+at ss_cold and ff_hot. 60/1 gave 0.98 and 1.02
+but fell 13% at 85 C, 1.0/2 fell 2.6% at 85 C} 350 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 80 200 0 0 {name=R6 w=0.5e-6 l=655e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {sets the feed, 0.97 uA,
+for vbias 0.957 V and a
+336 nA unit tail. rppd
+spreads +-10%, rhigh +-25%} -150 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 250 0 0 {name=M27 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {power-down} 160 300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 180 250 0 0 {name=l5 sig_type=std_logic lab=enb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 0 0 0 {name=M30 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds d1 low while disabled. Left
+floating at 0.88 V, it kept the IP's
+operating point from converging} 260 0 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 160 0 0 0 {name=l9 sig_type=std_logic lab=enb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -150 0 0 {name=M26 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {power-down} 330 -230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 380 -150 0 0 {name=l6 sig_type=std_logic lab=en}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -300 0 0 {name=M5 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {narrow diode: pc a full
 Vgs below vdd, M7 held saturated} 430 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 100 0 0 {name=M6 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {a third of M3} 530 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 100 0 0 {name=M6 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.3 uA, pc 1.81 V as
+with the feed at 1 uA} 530 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 0 {name=M7 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {1:1 copy of the feed} 740 -350 0 0 0.2 0.2 {}
+T {a third of M1: the feed} 740 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -100 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {cascode: vbias moves 1.14 mV
 from 3.0 to 3.6 V} 780 -140 0 0 0.2 0.2 {}
@@ -214,7 +230,7 @@ T {lower diode, same as M11:
 vx 2.13 V, 0.93 V above M13's
 ZTC gate voltage of 1.20 V} 960 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -200 0 0 {name=M12 l=4u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {follower 78 mV below its ZTC Vgs (1.28 V
+T {follower 76 mV below its ZTC Vgs (1.28 V
 at its own source voltage) at -20 C; 2 um wide
 gave 36 mV. Long against DIBL from vdd:
 0.5 um moved vbias 12 mV over the supply} 1160 -260 0 0 0.2 0.2 {}

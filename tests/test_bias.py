@@ -132,3 +132,16 @@ def test_table_garbled_fails(tmp_path):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(MeasureError):
         bias.read_temperatures(tmp_path / "none.txt")
+
+
+# Process tracking
+
+def test_gm_ratio_against_tt():
+    assert bias.gm_ratio(bias.GM_TT) == pytest.approx(1.0)
+    assert bias.gm_ratio(0.9 * bias.GM_TT) == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("gm", [0.0, -1e-6, float("nan")])
+def test_gm_ratio_of_failed_measure_fails(gm):
+    with pytest.raises(MeasureError):
+        bias.gm_ratio(gm)

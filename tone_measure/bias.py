@@ -13,6 +13,9 @@ MARGIN_TEMPERATURES = (-20, 27, 85)
 HOLD_MATCH_V = 0.5e-3
 TEMPERATURE_COLUMNS = ("temp", "vx", "vbias", "gm_live", "gm_held", "vx_held", "feed")
 
+# One ota's gm at code 14 on the bias bench at tt, 27 C, 3.3 V (printed there as gm_corner)
+GM_TT = 28.198e-6
+
 
 def ztc_gate_voltage(vgs, current_cold, current_hot):
     """Gate voltage where the hot and cold drain currents cross, hot falling below cold."""
@@ -80,6 +83,13 @@ def ztc_margins(rows, ztc12, ztc13):
     return m12, m13
 
 
+def gm_ratio(gm):
+    """gm at a corner's own temperature and supply against its value at tt."""
+    if not (math.isfinite(gm) and gm > 0):
+        raise MeasureError(f"gm at the corner is {gm}, not a positive number")
+    return gm / GM_TT
+
+
 def measure(folder):
     log = run_log(folder)
 
@@ -108,6 +118,9 @@ def measure(folder):
     report("gm_drift_live_pct", waveform.worst_deviation_pct(live, rows[27]["gm_live"]))
     report("feed_drift_pct", waveform.worst_deviation_pct(feed, rows[27]["feed"]))
     report("feed_ua", rows[27]["feed"] * 1e6)
+
+    # process tracking at the corner's own conditions
+    report("gm_ratio", gm_ratio(waveform.log_value(log, "gm_corner")))
 
     # overshoot after enable and the code step
     enable = waveform.log_value(log, "enable_at_us") * 1e-6
