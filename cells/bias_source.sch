@@ -189,10 +189,11 @@ T {puts Vgs of M3 across R6} 130 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=M3 l=2u w=0.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {moderate inversion at 2.9 uA (vr 0.97 V), where
 its Vgs follows rppd: feed within 0.5% from -20
-to 85 C. Its Vth shift takes up half of rppd's
-spread: feed at 27 C is 0.948 and 1.062 times tt
-at ss_cold and ff_hot. 60/1 gave 0.98 and 1.02
-but fell 13% at 85 C, 1.0/2 fell 2.6% at 85 C} 350 330 0 0 0.2 0.2 {}
+to 85 C (0.6% at ss_cold). Its Vth shift takes up
+half of rppd's spread: feed at 27 C is 0.948 and
+1.062 times tt at ss_cold and ff_hot. 60/1 gave
+0.98 and 1.02 but fell 13% at 85 C, and 1.0/2
+fell 2.6% at 85 C} 350 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 80 200 0 0 {name=R6 w=0.5e-6 l=655e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {sets the feed, 0.97 uA,
 for vbias 0.957 V and a
@@ -203,8 +204,9 @@ T {power-down} 160 300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 180 250 0 0 {name=l5 sig_type=std_logic lab=enb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 180 0 0 0 {name=M30 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {holds d1 low while disabled. Left
-floating at 0.88 V, it kept the IP's
-operating point from converging} 260 0 0 0 0.2 0.2 {}
+floating, it kept the IP's operating
+point from converging (drift bench,
+ff_hot, code 2)} 260 0 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 160 0 0 0 {name=l9 sig_type=std_logic lab=enb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -150 0 0 {name=M26 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {power-down} 330 -230 0 0 0.2 0.2 {}
@@ -213,8 +215,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 500 -300 0 0 {name=M5 l=10u w=0.3u ng=1 m=1 model
 T {narrow diode: pc a full
 Vgs below vdd, M7 held saturated} 430 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 100 0 0 {name=M6 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {0.3 uA, pc 1.81 V as
-with the feed at 1 uA} 530 170 0 0 0.2 0.2 {}
+T {keeps pc at 1.81 V,
+as with M3 at 60/1} 530 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 0 {name=M7 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {a third of M1: the feed} 740 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -100 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
