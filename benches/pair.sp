@@ -84,8 +84,15 @@ lclampq clampq vcm_clamp 1n
 
 .control
 set num_threads=1
+* 10 GOhm from every node to ground, against the 1 TOhm of the common options
+* With 1 TOhm the .ac's operating point at tt was found neither by stepping nor by the
+* transient fallback, whose start stopped on the enable line, and an off tail stack of the
+* filter's dummy OTA went to nan. 10 GOhm, 0.1 nA at a volt, lets gmin stepping converge
+* (scratch runs at tt). The transient runs with the same shunts, so that its end and the
+* operating point stay comparable.
+option rshunt=1e10
 save v(xdut.xosc.ni) v(xdut.xosc.nq) v(xdut.xbp.n1) v(vin) v(vcm) v(xdut.vbias) v(xdut.vcm_bp) v(xdut.vcm_osc)
-tran 5n 85u 0 20n
+tran 5n 60u 0 5n
 wrdata pair_tran.txt v(xdut.xosc.ni) v(vcm) v(xdut.xbp.n1) v(vin) v(xdut.vbias) v(xdut.vcm_bp) v(xdut.vcm_osc)
 * enabled operating point for the .ac, with the oscillator clamped
 let vl = @vlogic[dc]

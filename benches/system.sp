@@ -68,7 +68,7 @@ save v(xdut.xosc.ni) v(done) v(error) v(code0) v(code1) v(code2) v(code3) v(code
 
 * run on to 25 us after done, which the timeout also raises
 stop when v(done) > 0.9
-tran 5n 300u 0 20n
+tran 5n 300u 0 5n
 let done_at = time[length(time) - 1]
 let end_at = done_at + 25u
 delete all

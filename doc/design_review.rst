@@ -97,7 +97,7 @@ Second review
 Review of the first landing
 ---------------------------
 
-The first landed schematic was measured at tt, with short runs at ss_cold and 3.6 V. Findings L5 and L6 stopped the whole-IP bench and are repaired. L2 and L11 are repaired with a start sequence inside the IP. L4 and L8 are partly repaired, and L2's figures are printed but are not yet project rows. The rest are open, and every open or partly repaired finding stands in ``signoff/pending`` under its ID until repaired.
+The first landed schematic was measured at tt, with short runs at ss_cold and 3.6 V. Each finding below is repaired, or partly repaired where the fix says so, and its row or run is named. A finding not fully repaired stands in ``signoff/pending`` under its ID.
 
 .. list-table::
    :header-rows: 1
@@ -110,24 +110,24 @@ The first landed schematic was measured at tt, with short runs at ss_cold and 3.
      - Covered by
    * - L1
      - critical
-     - M12 and M13 both run below their ZTC points (M13's is 1.09 V, it runs at 0.94 to 0.98 V at tt), and the PMOS self-cascode core sets the slope. With the vx feed held at its 27 C value, the unit pair's gm moves +10.9% and -11.4% from -20 to 85 C.
-     - Open. Two stacked diodes set vx above M13's ZTC gate voltage, M12 runs below and M13 above its ZTC point, and the vx feed carries no compensation.
-     - not yet: bias figures at each corner (ZTC margins of M12 and M13, gm drift with the feed held flat)
+     - M12 and M13 both ran below their ZTC points (M13's is 1.09 V, it ran at 0.94 to 0.98 V at tt), and the PMOS self-cascode core set the slope. With the vx feed held at its 27 C value, the unit pair's gm moved +10.9% and -11.4% from -20 to 85 C.
+     - bias_source is rebuilt on the technique: two stacked diodes (0.9 by 6 um) set vx above M13's ZTC gate voltage, M12 (2.4 by 4 um, follower from vdd) runs below and M13 (0.6 by 20 um, from vbias to vss) above its ZTC point. The diodes are fed from a Vgs/R reference on 655 um of rppd, cascoded, which holds within 0.5% from -20 to 85 C and sits at 0.948 and 1.062 times tt at ss_cold and ff_hot. A first feed on rhigh carried that resistor's spread out of the trim's reach (design notes).
+     - bias bench at every corner (schematic): rows ``bias_m12_ztc`` and ``bias_m13_ztc`` (M12 69 to 83 mV below, M13 842 to 930 mV above their ZTC points at -20, 27 and 85 C), ``bias_gm_drift`` (one ota's gm with the feed held, 2.55, 3.17 and 3.80% at ss_cold, tt and ff_hot over -20, 0, 27, 55 and 85 C) and ``bias_gm_process`` (0.893 and 1.069 times tt)
    * - L2
      - critical
-     - The start-up kick drives vx to the rail and vbias to 1.54 V against 0.99 V at ss_cold, the holds let go at the en edge, and the filter's holds are dummies, so the nodes swing rail to rail. The pair bench at ss_cold and the drift bench at 3.6 V stop with "timestep too small" about 0.9 us after enable.
-     - The cell ``start_delay`` releases the vx and vbias pull-downs (``ready``) and, later, the holds of both the oscillator and the filter (``release``). Its delays are charged through a resistor, so the kick cannot shorten them, and the disable resets them.
-     - pair bench at every corner, figures ``vbias_overshoot_pct`` (1.78, 1.22 and 3.05% at tt, ss_cold and ff_hot), ``excursion_i_mv`` (51.6, 47.8 and 75.9 mV) and ``excursion_bp_mv`` (44.1, 21.7 and 53.0 mV), schematic, runs build/pair_tt, build/pair_ss_cold and build/pair_ff_hot; not yet project rows. Bias bench at every corner, figures ``ready_us`` and ``release_us`` against ``enable_us``
+     - The start-up kick drove vx to the rail and vbias to 1.54 V against 0.99 V at ss_cold, the holds let go at the en edge, and the filter's holds were dummies, so the nodes swung rail to rail. The pair bench at ss_cold and the drift bench at 3.6 V stopped with "timestep too small" about 0.9 us after enable.
+     - The cell ``start_delay`` releases the vx and vbias pull-downs (``ready``) and, later, the real holds of both the oscillator and the filter (``release``), from delays charged through resistors and reset by the disable. The vcm buffers dip their outputs by up to 122 mV when vbias rises, and that dip still drives node i through the holds. Holds of 0.6 um instead of 0.3 um cut the excursion, but then the pair bench's operating point for the .ac was not found (run build/pair_m4_tt), so they stay at 0.3 um.
+     - pair bench at every corner, rows ``startup_vbias_overshoot`` (at most 10%), ``startup_excursion_oscillator`` and ``startup_excursion_filter`` (at most 100 mV); at tt 1.60%, 61.6 and 33.3 mV (schematic, run build/pair_m3_tt, 0.3 um holds); the excursion rows stand in ``signoff/pending`` where they miss
    * - L3
      - critical
-     - vcm, a 450 kOhm divider, carries 9 mV peak to peak at 1 MHz and pulls the oscillator by 2.7%.
-     - Open. A vcm buffer each for the oscillator and the filter.
-     - not yet: 1 MHz ripple on the filter's vcm
+     - vcm, a 450 kOhm divider, carried 9 mV peak to peak at 1 MHz and pulled the oscillator by 2.7%.
+     - A ``vcm_buffer`` each for the oscillator and the filter (two-stage follower, 4.45 uA at tt), with the input bias resistor on the filter's copy.
+     - pair bench at every corner, row ``vcm_ripple`` (at most 1 mV peak to peak on the filter's copy; 0.48 mV at tt, run build/pair_m3_tt). The step bench's ringing at ss_cold, which vcm settling through the divider caused, fell from 1.19% to 0.011%
    * - L4
      - critical
-     - The pair bench's .ac runs beside the live oscillator, so f0 reads 1.0555 MHz and Q 3.46 against 1.0665 MHz and 3.16 for the filter alone. Tracking is really 4.81% at tt.
-     - Partly repaired. For the .ac only, alter switches 1 kOhm bench resistors from the oscillator's integrator nodes to a bench copy of vcm (1e15 Ohm in the transient), so f0, Q and the small-signal tone figure come from the filter with the oscillator held. The post script fails where vbias at the .ac's operating point differs from the transient's end by more than 1% or vcm by more than 1 mV. The difference to the live .ac is not printed yet.
-     - pair bench at every corner, figures ``f0_mhz``, ``q``, ``vbias_op_shift_pct`` and ``vcm_op_shift_mv``; not yet: difference of the live and held .ac
+     - The pair bench's .ac ran beside the live oscillator, so f0 read 1.0555 MHz and Q 3.46 against 1.0665 MHz and 3.16 for the filter alone. Tracking was really 4.81% at tt.
+     - For the .ac only, alter switches 1 kOhm bench resistors from the oscillator's integrator nodes to a bench copy of vcm, so f0, Q and the small-signal tone figure come from the filter with the oscillator held. A second .ac at the same operating point opens the clamp (a 1 kH series inductor), and the post script compares the two. It also fails where vbias at the operating point differs from the transient's end by more than 1% or vcm by more than 1 mV.
+     - pair bench at every corner, row ``filter_ac_live_difference`` (at most 0.2%; under 2e-6 % at every corner with the buffers, 1.02% on the unbuffered design)
    * - L5
      - major
      - The system bench spent 1,710 time points a microsecond on the transistor clock buffer and never finished within its 40-minute limit.
@@ -136,45 +136,45 @@ The first landed schematic was measured at tt, with short runs at ss_cold and 3.
    * - L6
      - major
      - The level-shifted code and enable lines carried about 3 fF each, and the run stopped with "timestep too small" at the first code edge.
-     - 30 fF estimated route load on each of the ten code lines, the two enable lines and the four start-up lines in ``tone_analog``, 50 fF on vbias and vcm.
+     - 30 fF estimated route load on each of the ten code lines, the two enable lines and the four start-up lines in ``tone_analog``, 50 fF on vbias and on each copy of vcm.
      - system bench at every corner
    * - L7
      - major
-     - Tracking carries a systematic 4.8% at tt: about 2.5 points from vcm, 1.74 from integrator compression, 0.73 from the negative OTA's lag, 0.40 from the integration step, less 0.36 from the filter's peak.
-     - Open. Linearise the integrators or lower the amplitude, and match the negative OTA's lag.
-     - not yet: ``tracking`` at every corner, ``ota_compression``
+     - Tracking carried a systematic 4.8% at tt: about 2.5 points from vcm, 1.74 from integrator compression, 0.73 from the negative OTA's lag, 0.40 from the integration step, less 0.36 from the filter's peak.
+     - Partly repaired. The vcm buffers (L3) and the 5 ns step (L13) take out their shares, and tracking is 1.97% at tt (run build/pair_m3_tt), inside the locked 4% but over the plan's 1.5%. Longer integrator pairs cut compression but raised the amplitude to 115 mV, because ota_negative was not scaled with them (design notes). The negative OTA's lag is not matched yet.
+     - locked row ``tracking`` at every corner, row ``ota_compression``; still in ``signoff/pending``
    * - L8
      - minor
-     - The leaf schematics are device grids joined by pin labels and written by a generator.
-     - Partly repaired. The generators are removed and every schematic is edited directly. ``start_delay``, ``follower``, ``integrator_cap`` and ``level_shifter`` are drawn with wires, supplies at top and bottom, and the last three netlist to the same devices and nets as before (compared line by line; step bench at tt, run build/step_check, 0.121% as before). ``bias_source``, ``comparator``, ``ota``, ``ota_damping`` and ``ota_negative`` are still device grids joined by pin labels.
-     - not yet: read in xschem
+     - The leaf schematics were device grids joined by pin labels and written by a generator.
+     - Every leaf cell (bias_source, start_delay, ota, ota_damping, ota_negative, follower, integrator_cap, level_shifter, comparator, vcm_buffer) is drawn with wires, supplies at top and bottom and the reason for each size beside its device, and is edited directly; the generators are removed. The redrawn cells netlist to the same devices and nets as before, compared net by net. The drawings were checked by their netlists only; no image of them was looked at.
+     - netlist comparison at each redraw; step bench at tt, 0.121% before and after
    * - L9
      - major
-     - The trim window is centred 7% high, so at ff_hot code 0 reaches only 0.97468 MHz.
-     - Open. Centre code 14 at 1.00 MHz for the oscillator at tt, with a base of 56 steps.
-     - not yet: trim rows at every corner
+     - The trim window was centred 7% high, so at ff_hot code 0 reached only 0.97468 MHz.
+     - The base of every OTA is 14 units (56 steps), and the integrators are 4.46 pF, so code 14 runs the oscillator at 0.998 MHz at tt (run build/pair_m3_tt). The logic testbench and the drift bench use the law f = f14 (56 + code) / 70.
+     - trim bench at every corner; at tt 0.818 to 1.257 MHz with a largest step of 1.77% (run build/trim_buf6_tt). The ten-sample trim run outside CI is not made yet
    * - L10
      - major
-     - The bias bench loads vbias with one tail unit, about 1/600 of its real load, and steps no code.
-     - Open. Load vbias with every tail gate and step the code from 14 to 16.
-     - not yet: bias bench dip and recovery
+     - The bias bench loaded vbias with one tail unit, about 1/600 of its real load, and stepped no code.
+     - The bias bench loads vbias with the tail gates of every OTA as repeated instances with their code switches, and steps the code from 14 to 16 through the IP's level-shifter timing, where the falling line leads.
+     - bias bench at every corner, row ``bias_code_recovery`` (at most 1 us): dip 132 to 149 mV, recovery 0.17 to 0.25 us (schematic)
    * - L11
      - minor
      - A start delay charged by the core's own current runs out during the kick.
      - The delays of ``start_delay`` are charged through resistors from the enable line, not from the core.
-     - bias bench at every corner: release comes 2.54 us after en at ff_hot, where the kick is strongest, against vbias within 1% after 1.57 us (schematic, run build/bias_ff_hot)
+     - bias bench at ff_hot (ff, 85 C, 3.6 V, where the kick is strongest): ready 0.55 us and release 2.54 us after en, vbias overshoot 0.0008% (schematic)
    * - L12
      - minor
      - en raised before vdd has ramped can delay the first oscillator edge past the timeout.
-     - A logic testbench case starts the oscillator 90 us after en. The search ends with error set and code 14 after 1022.6 reference cycles, holds them while the late oscillator runs, and runs a full search once en is lowered and raised (0.182% from 1.00 MHz). The README's enable sequence says to raise en only once the supplies are up, and to answer error by toggling en.
+     - A logic testbench case starts the oscillator 90 us after en. The search ends with error set and code 14 after 1022.6 reference cycles, holds them while the late oscillator runs, and runs a full search once en is lowered and raised. The README's enable sequence says to raise en only once the supplies are up, and to answer error by toggling en.
      - logic bench (``benches/logic.sh``), case "oscillator starts 90 us after en", 36 of 36 cases passed
    * - L13
      - major
-     - Gear at a 20 ns maximum step runs the oscillator 0.40% slow.
-     - Open. Choose the step of every oscillator-timing bench by a convergence run.
-     - not yet: convergence run in the design notes
+     - Gear at a 20 ns maximum step ran the oscillator 0.40% slow.
+     - A convergence run halved the step: 1.01535, 1.01828, 1.01914 and 1.01938 MHz at 20, 10, 5 and 2.5 ns, so the last halving moves 0.024%. The pair and system benches run at 5 ns. The drift bench, which judges a ratio, keeps 20 ns, where the ratio of the 85 C and -20 C frequencies moved 0.019 points.
+     - design notes, "Integration step of the oscillator benches" (scratch runs at tt, schematic)
    * - L14
      - minor
-     - The drift bench judges only -20, 27 and 85 C, timed while the amplitude still grows.
-     - Open. Five temperatures, timed after the amplitude has settled.
-     - not yet: drift bench
+     - The drift bench judged only -20, 27 and 85 C, timed while the amplitude still grew.
+     - The drift bench judges -20, 0, 27, 55 and 85 C, each timed over at least 10 cycles after every peak lies within 2% of the final amplitude, in 60 us runs.
+     - drift bench at every corner; at tt 1.52% before the bias rebuild (run build/drift5_tt)

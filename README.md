@@ -1,6 +1,6 @@
 # Tone IP
 
-The tone IP is a 1.00 MHz quadrature sine source and a matched bandpass receive filter for a wearable bioimpedance chip on IHP SG13G2. It runs from a 3.0 to 3.6 V supply, with its trim logic on a separate 1.2 V supply. The oscillator and the filter are gm-C circuits built from the same OTA cells on 4 pF cap_cmim integrators, so their frequencies move together over process and temperature.
+The tone IP is a 1.00 MHz quadrature sine source and a matched bandpass receive filter for a wearable bioimpedance chip on IHP SG13G2. It runs from a 3.0 to 3.6 V supply, with its trim logic on a separate 1.2 V supply. The oscillator and the filter are gm-C circuits built from the same OTA cells on 4.46 pF cap_cmim integrators, so their frequencies move together over process and temperature.
 
 Every OTA tail is gated by one voltage, vbias, from an all-MOS temperature-dependent source. vbias rises with temperature, so tail current rises as mobility falls and gm stays flat from -20 to 85 C without retrimming. Process spread is removed once, at enable, by a 5-bit tail code shared by all OTAs. A successive-approximation search in SystemVerilog sets the code by counting 16 oscillator cycles against the 16 MHz reference.
 
@@ -10,7 +10,7 @@ Every OTA tail is gated by one voltage, vbias, from an all-MOS temperature-depen
                                           └───────► release (holds) ─────────────────────────┤              │
                                                                                              ▼              ▼
                                                                              quadrature oscillator   bandpass filter ◄─ vin
-                                                                             (4 OTAs, 2 x 4 pF)      (4 OTAs, 2 x 4 pF)
+                                                                             (4 OTAs, 2 x 4.46 pF)   (4 OTAs, 2 x 4.46 pF)
                    code_hv[4:0] ─────────────────────────────────────────────────────┴──────────────┘   │      │
                         ▲                                  followers ─► osc_i, osc_q          followers ─► bp_out, lp_out
               level_shifter x5                                      │
@@ -79,18 +79,19 @@ Leaf cells are xschem schematics in `cells/`, edited directly in xschem or as te
 
 | Cell | Content |
 |---|---|
-| bias_source | PMOS self-cascode reference, cascoded copy into two stacked tail-type diodes (vx), follower M12 and diode M13 making vbias; vcm and vstart from an rhigh divider; start-up and power-down on en, vx and vbias held down until ready |
+| bias_source | Vgs/R reference on rppd, cascoded copy into two stacked diodes that set vx above M13's ZTC point; M12 (follower from vdd, below its ZTC point) and M13 (from vbias to vss, above its ZTC point) make vbias; vcm and vstart from an rhigh divider; start-up and power-down on en, vx and vbias held down until ready |
 | start_delay | two equal stages, each an rhigh resistor discharging a cap_cmim that the disable resets, a sense inverter with a weak latch: ready after about 0.8 us, then release after about 3.7 us (tt) |
-| ota | segmented NMOS pair, 13 base units and segments of 4, 2, 1, 1/2 and 1/4 units with their own tails, one unit worth four code steps; cascoded 1:1 mirrors |
+| ota | segmented NMOS pair, 14 base units and segments of 4, 2, 1, 1/2 and 1/4 units with their own tails, one unit worth four code steps, so f = f14 (56 + code) / 70; cascoded 1:1 mirrors |
 | ota_damping | the ota's input stage with 3:1 output mirrors |
 | ota_negative | the same code scheme in weak inversion, gm about 1.2 times ota_damping's, which limits the amplitude |
 | follower | source follower on each gm-C node, about 2.4 uA |
-| integrator_cap | 4.0 pF cap_cmim with a 900 Ohm rppd in series for phase lead |
+| integrator_cap | 4.46 pF cap_cmim with about 810 Ohm of rppd in series for phase lead |
 | level_shifter | 1.2 V to vdd, cross-coupled sg13_hv PMOS with sg13_hv pull-downs |
 | comparator | hysteretic PMOS-input comparator with a level-down latch onto vdd_logic |
-| bandpass | gm1 and gm2 (ota_damping, gain 1), gm3 and gm4 (ota), a dummy ota_negative input on node 1, hold switches on both nodes that park them on vcm until release |
-| quadrature | gmQ (ota_negative), gm2, gm3 and gm4, hold switches that park node i on vstart, about 30 mV above vcm, and node q on vcm until release |
-| tone_analog | all of the above with the level shifters, the vin bias resistor, the squarer and route loads on vbias, vcm and the enable, start-up and code lines |
+| vcm_buffer | two-stage unity-gain follower of the divider's vcm, about 4.5 uA, one for the oscillator (vcm_osc) and one for the filter (vcm_bp); tied to the divider while disabled |
+| bandpass | gm1 and gm2 (ota_damping, gain 1), gm3 and gm4 (ota), a dummy ota_negative input on node 1, hold switches on both nodes that park them on vcm_bp until release |
+| quadrature | gmQ (ota_negative), gm2, gm3 and gm4, hold switches that park node i on vstart, about 30 mV above vcm, and node q on vcm_osc until release |
+| tone_analog | all of the above with the level shifters, the vin bias resistor on vcm_bp, the squarer against a follower copy of vcm_osc, and route loads on vbias, the three vcm nodes and the enable, start-up and code lines |
 | trim_search | synchronisers, counters, successive approximation, timeout (274 cells after synthesis) |
 
 ## Ports
@@ -110,7 +111,7 @@ Leaf cells are xschem schematics in `cells/`, edited directly in xschem or as te
 | osc_clk | output | 1.2 V | squared oscillator |
 | code[4:0], done, error | output | 1.2 V | trim code, search finished, search failed |
 
-vcm is an unbuffered divider. An external coupling capacitor on vin much larger than 10 pF charges through the input bias resistor for milliseconds after power-up, and the step of the tone follower at enable then pulls vcm off mid-rail, so such a capacitor must be precharged.
+vcm is the divider itself and must carry no DC load. The oscillator and the filter each take their own buffered copy, and the input bias resistor hangs on the filter's. An external coupling capacitor on vin much larger than 10 pF charges through that resistor for milliseconds after power-up, so such a capacitor must be precharged.
 
 ## Enable sequence
 

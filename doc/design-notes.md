@@ -105,3 +105,17 @@ The integrator OTA compresses 2.0% at 80 mV at tt with its unit pair at 0.5 by 4
 ## Bias source on a Vgs/R feed carried the resistor's spread
 
 The first rebuild of the bias source on the specified technique fed the two diodes from a Vgs/R reference on 167 um of rhigh (M3, 60 by 1 um in weak inversion, cascoded 1:1 into the diodes). Its feed held within 1.6 to 2.2% over -20 to 85 C, and with it one ota's gm held within 3.17, 1.95 and 4.45% at tt, ss_cold and ff_hot with the feed held at its 27 C value, M12 78 mV below and M13 885 mV above their ZTC points. But the feed carried rhigh's sheet spread, 0.84, 0.97 and 1.20 uA at ss_cold, tt and ff_hot, and vbias moves about 0.3 V per e-fold of feed, so the unit tail ran at 208, 336 and 515 nA against 265, 335 and 417 nA before. At ff_hot the oscillator then ran at 1.372 MHz at code 14 and 1.090 MHz at code 0, out of the search's reach (bias bench at each corner and drift bench at ff_hot, schematic). Wider diodes (3.6 and 9 um) made the spread worse, and rhigh and rppd in series narrowed the feed's spread only to -11% and +17%. With an ideal 0.973 uA feed at every corner, vbias is 1.002, 0.957 and 0.910 V at ss, tt and ff and one ota's gm at 27 C is 0.952 and 1.053 times tt, so the core tracks process and the feed must be flat over process as well as temperature.
+
+## vcm buffers
+
+Each of the oscillator and the filter now takes vcm from its own vcm_buffer, a two-stage unity-gain follower (an NMOS pair on three vbias tail units with a PMOS mirror, a 4 by 0.5 um PMOS output stage with a ten-unit vbias sink, 0.1 pF Miller capacitance with about 175 kOhm in series). While en is low a transmission gate ties its output to the divider. Measured on the cell alone into 0.5 pF: 1.84 kOhm at 1 MHz, crossover 17 MHz and 61 degrees of phase margin at tt, 2.32 kOhm and 55 degrees at ss_cold. Failures met on the way:
+- The first drawing fed the output back on the mirror's output side, which with the inverting output stage made the loop positive, and the cell's operating point latched at vdd. The output now goes to the input on the diode side.
+- With a long output device (8 by 4 um), 0.2 pF and two tail units, the loop crossed over at 2.8 MHz and the output impedance was 17 kOhm at 1 MHz, peaking at 390 kOhm near 3.8 MHz, too high for the 136 nA peak that the filter's vcm takes at 1 MHz. The short output device at 3.3 uA, a 1.0 uA tail, 0.1 pF and the zero resistor gave the figures above (20 degrees without the resistor).
+- The pair bench's enabled operating point failed at tt with the buffers in. Guesses on the buffers' output, gate, mirror and zero nodes fixed tt and ss_cold. In the trim bench those same guesses made Newton, gmin and source stepping fail, and the transient fallback stopped with "timestep too small", even with an ideal unity-gain source in place of the buffer (scratch runs at tt, code 14). Tied straight to the divider the filter converged. 1 GOhm from each integrator node to vcm_bp let source stepping converge at code 14 in one scratch run, but not at most codes in the whole bench, and leaving out the level shifters did not help either. The trim bench therefore ties vcm_bp to the divider by a 0 V source: it converges at every code at tt with no fallback (run build/trim_buf6_tt), and its f0 at code 14 reads 0.16% below the pair bench's with the buffer (1.0167 against 1.0183 MHz, run build/pair_m3_tt), against 0.02% before the buffers. The trim bench's code lines are driven at vdd level through 10 kOhm, as in the compression bench.
+- When vbias rises, the output sink conducts before the first stage pulls the output gate down, and the buffered vcm dips 122 mV (oscillator's copy) and 79 mV (filter's copy) for about 0.1 us at tt. An RC-slowed sink and an AC-coupled class-AB sink both made the kick worse in the step bench (217 and 191 mV against 116 mV). Enabling the buffers at release instead of en, with the divider holding their outputs until then, made it much worse: the sink, on vbias from ready onwards, pulled the divider and both copies down to 0.72 V (pair bench at tt, run build/pair_m1_tt). The buffers stay enabled by en. This dip is what drives node i more than 100 mV from vcm after enable through the hold switches; wider holds (0.6 and 1 um) cut it to 89.0 and 82.5 mV at tt, but then the pair bench's enabled operating point did not converge.
+
+With the buffers, vcm no longer pulls the oscillator: at tt it ran at 1.0432 MHz against 1.04228 MHz with vcm held by an ideal source (schematic, base of 13 units, 4.0 pF). The step bench's ringing fell from 1.19% to 0.011% at ss_cold and from 0.121% to 0.0022% at tt, because the 20 mV step had moved vcm 9.59 mV through the divider and now moves the filter's copy 0.011 mV. The live .ac, taken at the held .ac's operating point with the oscillator's clamp opened by a 1 kH series inductor, reads the filter's f0 within 2e-6 % of the held .ac at every corner; on the unbuffered design it read 1.02% apart.
+
+## Operating point of the pair bench after the re-centring
+
+With the base at 14 units, the 4.46 pF integrators and the vcm buffers, the pair bench's operating point for the .ac was found neither by stepping nor by the transient fallback at tt, which stopped on the enable line, and one node of an off tail stack in the filter's dummy OTA went to nan (run build/pair_m2_tt). Removing the node guesses, raising the iteration limits or giving the fallback a 20 us supply ramp did not help (scratch runs at tt). With 10 GOhm from every node to ground instead of 1 TOhm, gmin stepping converged. The pair bench now sets that shunt for its whole run, so that the transient's end and the operating point stay comparable (run build/pair_m3_tt: vcm within 1 mV, vbias within 0.05%). The shunt also changed the start after enable: the largest excursion of node i from vcm fell from 104 to 62 mV at tt, so that figure depends on how the nodes that float while the IP is disabled are charged. Hold switches of 0.6 um instead of 0.3 um cut the excursion, but the operating point failed again (run build/pair_m4_tt), and the holds stay at 0.3 um.
