@@ -125,9 +125,10 @@ print gm_corner
 save v(vbias_a) v(vbias_b) v(vbias_c) i(Vsup_a) i(Vtail_a) v(vdd_a) v(ready_a) v(release_a)
 echo "running 90 us transient"
 
-* Cap the step at 50 ns. At 100 ns the run stopped with "timestep too small" on en_a
-* about 1 us after enable at tt, and during the supply ramp with the follower fault.
-tran 20n 90u 0 50n
+* Cap the step at 20 ns. At 100 ns the run stopped with "timestep too small" on en_a
+* about 1 us after enable at tt, and during the supply ramp with the follower fault; at
+* 50 ns it stopped on en_a again once the OTA bases grew to 14 units.
+tran 20n 90u 0 20n
 
 * preset every measure, because a failed one leaves its old value
 let t_power = -1

@@ -13,8 +13,9 @@ MARGIN_TEMPERATURES = (-20, 27, 85)
 HOLD_MATCH_V = 0.5e-3
 TEMPERATURE_COLUMNS = ("temp", "vx", "vbias", "gm_live", "gm_held", "vx_held", "feed")
 
-# One ota's gm at code 14 on the bias bench at tt, 27 C, 3.3 V (printed there as gm_corner)
-GM_TT = 28.198e-6
+# One ota's gm at code 14 on the bias bench at tt, 27 C, 3.3 V (printed there as gm_corner,
+# run build/bias_m2_tt with the base of 14 units)
+GM_TT = 29.904e-6
 
 
 def ztc_gate_voltage(vgs, current_cold, current_hot):
