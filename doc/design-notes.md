@@ -119,3 +119,15 @@ With the buffers, vcm no longer pulls the oscillator: at tt it ran at 1.0432 MHz
 ## Operating point of the pair bench after the re-centring
 
 With the base at 14 units, the 4.46 pF integrators and the vcm buffers, the pair bench's operating point for the .ac was found neither by stepping nor by the transient fallback at tt, which stopped on the enable line, and one node of an off tail stack in the filter's dummy OTA went to nan (run build/pair_m2_tt). Removing the node guesses, raising the iteration limits or giving the fallback a 20 us supply ramp did not help (scratch runs at tt). With 10 GOhm from every node to ground instead of 1 TOhm, gmin stepping converged. The pair bench now sets that shunt for its whole run, so that the transient's end and the operating point stay comparable (run build/pair_m3_tt: vcm within 1 mV, vbias within 0.05%). The shunt also changed the start after enable: the largest excursion of node i from vcm fell from 104 to 62 mV at tt, so that figure depends on how the nodes that float while the IP is disabled are charged. Hold switches of 0.6 um instead of 0.3 um cut the excursion, but the operating point failed again (run build/pair_m4_tt), and the holds stay at 0.3 um.
+
+## Bias feed on rppd
+
+The feed of the rebuilt bias source is a Vgs/R reference on 655 um of rppd (sheet spread about 10% against rhigh's 25%), running at 2.9 uA, three times the feed, with M1 and M2 at m=3 and the cascoded copy M7 taking a third into the diodes, so the diodes, M12, M13 and the levels of vx and vbias are those of the first rebuild. M3 is 0.7 by 2 um in moderate inversion, where its Vgs follows rppd over temperature. The feed holds within 0.49 to 0.63% from -20 to 85 C and sits at 0.948 and 1.062 times tt at ss_cold and ff_hot, and one ota's gm at each corner's own temperature and supply is 0.893 and 1.069 times tt (bias bench at each corner, schematic, base of 13 units). M3's size trades drift against process: a wide M3 in weak inversion (60 by 1 um) tracked process best (0.98 and 1.02 times tt) but its feed fell 13% at 85 C; 0.8 by 2 and 0.6 by 2 um gave an estimated gm drift at ff of 4.7 and 3.1% against 4.0% for 0.7 by 2 um, with the ss_cold gm falling as the drift improves; strong inversion (0.6 by 20 um) spread -20 and +22% (scratch operating points with the corner libraries). With the feed on rppd the drift bench at ff_hot trimmed to code 1 and held 4.08% (schematic, before the vcm buffers and the re-centring), against 5.61% with the feed on rhigh.
+
+Failures met on the way:
+- With M6 at 0.3 by 20 um, the cascode gate rose to 2.26 V at tt, M7 was left with 0.21 V across it, and the feed moved with temperature. At 0.3 by 6 um the gate sits at 1.81 V and M7 and M8 keep 0.43 and 0.31 V at ss_cold.
+- With the narrow M3 nothing held node d1 while the cell was disabled, and the drift bench's operating point at ff_hot, code 2, fell back to a transient, which that bench refuses. M30 now holds d1 low while disabled.
+- The bias bench's operating point at 0 C at ss_cold fell back to a transient until the instances B and C, which serve only the supply transient, were switched off by alter before the operating points.
+- M12 at 2 by 4 um, the size of the scratch study, sat only 36 mV below its ZTC gate voltage at -20 C. Its ZTC point must be taken with its source at vbias, because the body effect lifts it from 1.09 to 1.28 V. M12 is 2.4 by 4 um (76 mV at tt).
+- The first code step of the bias bench drove the code lines from ideal sources, which switched each segment's pass switch and pull-down together and shorted vbias to 62 mV. Through the IP's level shifters the falling line leads, so the switches break before they make: the dip is 139 mV at tt and vbias recovers within 1% in 0.22 us.
+- At a 100 ns largest step the bias bench stopped with "timestep too small" during the supply ramp with the follower fault, and on en_a about 1 us after enable. 30 fF on en and enb and a 50 ns step passed both with 13 base units; with 14 base units it stopped on en_a again at 50 ns and runs through at 20 ns (run build/bias_m2_tt, 196 CPU s).
