@@ -117,7 +117,7 @@ The first landed schematic was measured at tt, with short runs at ss_cold and 3.
      - critical
      - The start-up kick drove vx to the rail and vbias to 1.54 V against 0.99 V at ss_cold, the holds let go at the en edge, and the filter's holds were dummies, so the nodes swung rail to rail. The pair bench at ss_cold and the drift bench at 3.6 V stopped with "timestep too small" about 0.9 us after enable.
      - The cell ``start_delay`` releases the vx and vbias pull-downs (``ready``) and, later, the real holds of both the oscillator and the filter (``release``), from delays charged through resistors and reset by the disable. The vcm buffers dip their outputs by up to 122 mV when vbias rises, and that dip still drives node i through the holds. Holds of 0.6 um instead of 0.3 um cut the excursion, but then the pair bench's operating point for the .ac was not found (run build/pair_m4_tt), so they stay at 0.3 um.
-     - pair bench at every corner, rows ``startup_vbias_overshoot`` (at most 10%), ``startup_excursion_oscillator`` and ``startup_excursion_filter`` (at most 100 mV); at tt 1.60%, 61.6 and 33.3 mV (schematic, run build/pair_m3_tt, 0.3 um holds); the excursion rows stand in ``signoff/pending`` where they miss
+     - pair bench at every corner, rows ``startup_vbias_overshoot`` (at most 10%), ``startup_excursion_oscillator`` and ``startup_excursion_filter`` (at most 100 mV); in the CI run 0.004%, 58.1 and 32.7 mV at tt, and at most 63.4 and 54.9 mV at ss_cold and ff_hot, all met (schematic)
    * - L3
      - critical
      - vcm, a 450 kOhm divider, carried 9 mV peak to peak at 1 MHz and pulled the oscillator by 2.7%.
@@ -142,7 +142,7 @@ The first landed schematic was measured at tt, with short runs at ss_cold and 3.
      - major
      - Tracking carried a systematic 4.8% at tt: about 2.5 points from vcm, 1.74 from integrator compression, 0.73 from the negative OTA's lag, 0.40 from the integration step, less 0.36 from the filter's peak.
      - Partly repaired. The vcm buffers (L3) and the 5 ns step (L13) take out their shares, and tracking is 1.97% at tt (run build/pair_m3_tt), inside the locked 4% but over the plan's 1.5%. Longer integrator pairs cut compression but raised the amplitude to 115 mV, because ota_negative was not scaled with them (design notes). The negative OTA's lag is not matched yet.
-     - locked row ``tracking`` at every corner, row ``ota_compression``; still in ``signoff/pending``
+     - locked row ``tracking`` at every corner (1.97, 1.74 and 2.38% at tt, ss_cold and ff_hot in the CI run, met), row ``ota_compression`` (still in ``signoff/pending``)
    * - L8
      - minor
      - The leaf schematics were device grids joined by pin labels and written by a generator.
@@ -152,7 +152,7 @@ The first landed schematic was measured at tt, with short runs at ss_cold and 3.
      - major
      - The trim window was centred 7% high, so at ff_hot code 0 reached only 0.97468 MHz.
      - The base of every OTA is 14 units (56 steps), and the integrators are 4.46 pF, so code 14 runs the oscillator at 0.998 MHz at tt (run build/pair_m3_tt). The logic testbench and the drift bench use the law f = f14 (56 + code) / 70.
-     - trim bench at every corner; at tt 0.818 to 1.257 MHz with a largest step of 1.77% (run build/trim_buf6_tt). The ten-sample trim run outside CI is not made yet
+     - trim bench at every corner: in the CI run 0.668 to 1.026 MHz at ss_cold and 0.968 to 1.487 MHz at ff_hot, largest steps 1.76 and 1.79%; at tt no value, because ngspice found no operating point at code 8 (0.818 to 1.257 MHz, 1.77%, in run build/trim_buf6_tt before the bias feed moved to rppd). The ten-sample trim run outside CI is not made yet
    * - L10
      - major
      - The bias bench loaded vbias with one tail unit, about 1/600 of its real load, and stepped no code.
@@ -177,4 +177,4 @@ The first landed schematic was measured at tt, with short runs at ss_cold and 3.
      - minor
      - The drift bench judged only -20, 27 and 85 C, timed while the amplitude still grew.
      - The drift bench judges -20, 0, 27, 55 and 85 C, each timed over at least 10 cycles after every peak lies within 2% of the final amplitude, in 60 us runs.
-     - drift bench at every corner; at tt 1.52% before the bias rebuild (run build/drift5_tt)
+     - drift bench at every corner; at tt 1.52% before the bias rebuild (run build/drift5_tt); in the CI run the temperature runs held within 3.48, 3.06 and 3.94% at tt, ss_cold and ff_hot, but the bench was stopped at its 30-minute limit during its supply runs

@@ -37,41 +37,40 @@ CI runs `.ci/run`, which installs what it uses, prints `signoff/pending` and cal
 
 ## Results at typical
 
-Every figure below is from the schematic (leaf cells netlisted from xschem with estimated wire loads), at tt, 27 C, 3.3 V, from one `signoff sim signoff/tone.toml BENCH --corner tt --samples 0 --out build/RUN` run of the bench named, on the circuit of this commit; the pair, step and bias figures are at code 14. The whole CI run named under CI gave the same figures. No layout exists yet, so no figure is extracted, and the Verilog-A model is not built, so none comes from a model.
+Every figure below is from the schematic (leaf cells netlisted from xschem with estimated wire loads), at tt, 27 C, 3.3 V, from the whole `.ci/run` named under CI (commit "Cap the bias bench's step at 20 ns and take its tt gm reference from the 14-unit base"), whose run folders lie under `build/signoff/tone/spec/BENCH/tt`; the pair, step and bias figures are at code 14. No layout exists yet, so no figure is extracted, and the Verilog-A model is not built, so none comes from a model.
 
-| Figure | Value | Limit | Bench, run |
+| Figure | Value | Limit | Bench |
 |---|---|---|---|
-| Oscillator before the search, code 14 | 1.0228 MHz | | system, build/system_tt |
-| Oscillator after the search | 0.9905 MHz, code 12 | 0.975 to 1.025 MHz | system, build/system_tt |
-| Frequency error after the search | 0.95% | at most 2.5% | system, build/system_tt |
-| Search time after enable | 135.6 us | | system, build/system_tt |
-| Supply current, running, after done | 93.3 uA | at most 130 uA | system, build/system_tt |
-| Oscillator frequency, code 14 | 1.0152 MHz | | pair, build/pair_tt |
-| Filter f0, small signal, oscillator held | 1.0665 MHz | | pair, build/pair_tt |
-| Oscillator against filter f0 | 4.81% (missed) | at most 4% | pair, build/pair_tt |
-| Filter Q | 3.16 | 2.25 to 3.75 | pair, build/pair_tt |
-| Tone through the filter below its small-signal peak (transient) | -0.24 dB | at most 0.5 dB | pair, build/pair_tt |
-| Tone below the peak, small signal | 0.41 dB | | pair, build/pair_tt |
-| Oscillator at 90% of its amplitude after enable | 29.3 us | at most 50 us | pair, build/pair_tt |
-| Oscillation amplitude on node i | 59.8 mV | | pair, build/pair_tt |
-| vbias overshoot after enable | 1.78% | | pair, build/pair_tt |
-| Largest move of node i and filter node 1 from vcm, first 5 us after enable | 51.6 and 44.1 mV | | pair, build/pair_tt |
-| Filter ringing 10 us after a 20 mV step | 0.12% | at most 1% | step, build/step_tt |
-| Filter f0 at code 0 and code 31 | 0.846 and 1.333 MHz | at most 0.975, at least 1.025 MHz | trim, build/trim_tt |
-| Largest step between codes | 1.90% | under 2% | trim, build/trim_tt |
-| vbias start-up (power-up and enable) | 6.56 us | at most 20 us | bias, build/bias_tt |
-| vbias from 3.0 to 3.6 V | 0.71 mV | at most 2 mV | bias, build/bias_tt |
-| Frequency drift, -20 to 85 C, code 13 held | 1.58% | at most 5% | drift, build/drift_tt |
-| Frequency change, 3.0 to 3.6 V, code held | 1.85% | at most 2% | drift, build/drift_tt |
-| Integrator OTA compression at 80 mV | 2.0% (missed) | at most 1% | compression, build/compression_tt |
-| Trim search, worst final error over 28 model dies | 0.85% | at most 2.5% | logic (Icarus), build/logic_run |
-| Unknown outputs after reset | 0 | 0 | logic (Icarus), build/logic_run |
-| Routed logic, setup and hold slack, slow and fast | 9.72, 0.345, 9.887, 0.114 ns | at least 0 | flow, build/flow_run |
-| Routing violations | 0 | 0 | flow, build/flow_run |
+| Oscillator before the search, code 14 | 1.00096 MHz | | system |
+| Oscillator after the search | 1.0009 MHz, code 14 | 0.975 to 1.025 MHz | system |
+| Frequency error after the search | 0.09% | at most 2.5% | system |
+| Search time after enable | 137.8 us | | system |
+| Supply current, running, after done | 116.1 uA | at most 130 uA | system |
+| Oscillator frequency, code 14 | 0.99855 MHz | | pair |
+| Filter f0, small signal, oscillator held | 1.01867 MHz | | pair |
+| Oscillator against filter f0 | 1.97% | at most 4% | pair |
+| Filter Q | 3.07 | 2.25 to 3.75 | pair |
+| Tone through the filter below its small-signal peak (transient) | 0.013 dB | at most 0.5 dB | pair |
+| Oscillator at 90% of its amplitude after enable | 13.6 us | at most 50 us | pair |
+| Oscillation amplitude on node i | 72.3 mV | | pair |
+| 1 MHz ripple on the filter's vcm | 0.49 mV | at most 1 mV | pair |
+| Filter f0, live oscillator against held | 3e-6 % | at most 0.2% | pair |
+| vbias overshoot after enable | 0.004% | at most 10% | pair |
+| Largest move of node i and filter node 1 from vcm, first 5 us after enable | 58.1 and 32.7 mV | at most 100 mV | pair |
+| Filter ringing 10 us after a 20 mV step | 0.0033% | at most 1% | step |
+| Filter f0 at code 0 and code 31, largest step | no value: ngspice found no operating point at code 8 | at most 0.975, at least 1.025 MHz, under 2% | trim |
+| vbias, and its start-up after power-up | 0.957 V, 7.10 us | at most 20 us | bias |
+| vbias from 3.0 to 3.6 V | 1.14 mV | at most 2 mV | bias |
+| M12 below and M13 above their ZTC gate voltages, worst of -20, 27 and 85 C | 75.6 and 887 mV | at least 50 mV | bias |
+| One ota's gm over -20 to 85 C, feed held at its 27 C value | 3.18% | at most 5% | bias |
+| vbias dip and recovery at the code step from 14 to 16 | 133 mV, 0.21 us | recovery at most 1 us | bias |
+| Bias source current with its divider | 12.2 uA | | bias |
+| Frequency drift, -20 to 85 C, code 14 held | 3.48% over the five temperature runs; the bench was stopped at its 30-minute limit during its supply runs, so the row has no value | at most 5% | drift |
+| Integrator OTA compression at 80 mV | 1.99% (missed) | at most 1% | compression |
+| Trim search, worst final error over 28 model dies | 1.81% | at most 2.5% | logic (Icarus) |
+| Unknown outputs after reset | 0 | 0 | logic (Icarus) |
 
-The tone figure is negative: the 46 mV tone passes the filter 0.24 dB above the filter's small-signal peak gain. Its cause is not taken apart yet.
-
-At the other corners (schematic, runs named by bench and corner): the system bench trims ff_hot from 1.169 to 0.9927 MHz (0.73%, code 4) and, at 27 C and 3.3 V, from 1.179 to 1.0012 MHz (runs build/system_ff); at ss_cold it trims from 0.8707 to 0.9983 MHz (0.17%, code 24) and, at 27 C and 3.3 V, from 0.8941 to 0.9969 MHz (0.31%, code 22) (runs build/system_ss). Tracking is 4.31% at ss_cold and 5.61% at ff_hot (runs build/pair_ss_cold, build/pair_ff_hot), the drift is 1.58% and 1.69% and the supply change 1.95% and 1.82% at ss_cold and ff_hot (build/drift_ss, build/drift_ff), the trim reach is 0.717 to 1.130 MHz at ss_cold with a largest step of 1.89% (build/trim_ss_cold) while at ff_hot ngspice finds no operating point of the filter at 8 of the 32 codes, so the trim bench gives no figures there (build/trim_ff_hot, see the design notes), and the filter rings 1.19% at ss_cold (build/step_ss_cold), over its limit. `make check` judges every corner and the ten-sample mismatch run, and what is not met yet is listed with its reason in `signoff/pending`.
+At the other corners, from the same CI run: the system bench trims ss_cold from 0.8175 to 1.0037 MHz (code 30) and ff_hot from 1.1787 to 0.9952 MHz (code 3), and at 27 C and 3.3 V the ss process from 0.8364 to 1.0041 MHz (code 28) and the ff process from 1.2164 to 0.9934 MHz (code 1). Tracking is 1.74% at ss_cold and 2.38% at ff_hot, and the ten mismatch samples at tt give 0.43 to 4.25%, so one sample misses. The trim reach is 0.668 to 1.026 MHz at ss_cold and 0.968 to 1.487 MHz at ff_hot, with largest steps of 1.76% and 1.79%. Over the drift bench's temperature runs the frequency holds within 3.06% at ss_cold and 3.94% at ff_hot, where the oscillator's amplitude rises with temperature (65 to 71 mV at ss_cold, 83 to 100 mV at ff_hot) and the integrators compress more. `make check` judges every corner and the ten-sample mismatch run, and what is not met yet is listed with its reason in `signoff/pending`.
 
 ## Blocks
 
@@ -119,17 +118,17 @@ Raise en only once vdd and vdd_logic are within their ranges and clk_ref runs. T
 
 ## CI
 
-`make check` runs the pytest suite, the logic benches and `signoff run signoff/tone.toml`, which runs every bench at tt, ss_cold and ff_hot, the system bench also at 27 C and 3.3 V in the slow and fast processes, the ten-sample mismatch run of the pair bench and the planted faults. The table gives each bench's runs and the CPU seconds that its runs printed (`cpu_s`, or ngspice's own total where the post script stopped) in one whole `.ci/run` in a clean clone with an empty HOME, on 8 cores (schematic, commit "Keep the trim rows pending at ff_hot"). That run ended SIGNOFF OPEN in 2,436 s of wall time, 2,414 s of it in the specification check. Its benches spent about 13,700 CPU s, or 228 CPU-minutes, over the plan's ceiling of 180 CPU-minutes, which is not met yet and stands in `signoff/pending`.
+`make check` runs the pytest suite, the logic benches and `signoff run signoff/tone.toml`, which runs every bench at tt, ss_cold and ff_hot, the system bench also at 27 C and 3.3 V in the slow and fast processes, the ten-sample mismatch run of the pair bench and the planted faults. The table gives each bench's runs and the CPU seconds that its runs printed (`cpu_s`, or ngspice's own total where the post script stopped) in one whole `.ci/run` in a clean clone with an empty HOME, on 8 cores (schematic, commit "Cap the bias bench's step at 20 ns and take its tt gm reference from the 14-unit base"). That run ended SIGNOFF OPEN with exit 0 after about 73 minutes of wall time, 3,997 s of it in the specification check, where 29 of 37 items passed and the other 8 stand in `signoff/pending`; the faults check passed 2 of 2. This is over the 30 minutes aimed at, which stands in `signoff/pending` as cpu_budget.
 
 | Bench | Runs | CPU s a run |
 |---|---|---|
-| system | 5 | 1365 (tt), 1295 and 1383 (ss_cold, and at 27 C and 3.3 V), 1206 and 1351 (ff_hot, and at 27 C and 3.3 V) |
-| pair | 13 | 301 (tt), 271 (ss_cold), 376 (ff_hot); 256 to 330 for the mismatch samples, 67 for sample 5, whose post script stopped |
-| drift | 3 | 730 (tt), 703 (ss_cold), 780 (ff_hot) |
-| trim | 3 | 99 (tt), 221 (ss_cold), 845 (ff_hot, where it stops at 8 codes) |
-| step | 3 | 17, 18, 16 |
-| bias | 3, and 3 with the bias fault | 9, 9, 8 |
-| compression | 3 | 11, 11, 11 |
+| system | 5 | 2170 (tt), 2127 and 2171 (ss_cold, and at 27 C and 3.3 V), 1988 and 2072 (ff_hot, and at 27 C and 3.3 V) |
+| pair | 13 | 429 (tt), 372 (ss_cold), 483 (ff_hot); 319 to 437 for the mismatch samples, 530 for sample 10, whose operating point failed |
+| drift | 3 | stopped at its 30-minute limit at every corner |
+| trim | 3 | 131 (tt, where the operating point failed at code 8), 93 (ss_cold), 78 (ff_hot) |
+| step | 3 | 22, 26, 35 |
+| bias | 3, and 3 with the bias fault | 165, 181, 197 |
+| compression | 3 | 12, 17, 12 |
 | logic | 1, and 1 with the logic fault | under 1 |
 | flow | 1 | prints no CPU figure; about 150 s of wall time |
 
