@@ -7,6 +7,7 @@
 .include build/netlist/follower.spice
 .include build/netlist/comparator.spice
 .include build/netlist/level_shifter.spice
+.include build/netlist/vcm_buffer.spice
 
 * tail gates of the whole IP on vbias, as in tone_analog
 * Inputs sit on vcm and the outputs on a bench copy of mid-supply, so every tail and code
@@ -29,6 +30,8 @@ xfollow3 vdd vss vbias vcm follow3 follower
 xfollow4 vdd vss vbias vcm follow4 follower
 xfollow5 vdd vss vbias vcm follow5 follower
 xsquare vdd vdd_logic vss vbias vcm low square comparator
+xbuffer_osc vdd vss vbias vdd vss vcm vcm_osc vcm_buffer
+xbuffer_bp vdd vss vbias vdd vss vcm vcm_bp vcm_buffer
 xwire vbias vss cparasitic C=50f
 .ends ip_tails
 

@@ -118,6 +118,16 @@ module trim_search_tb;
         end
     endtask
 
+    // Raise en after an idle spell with no oscillator running
+    task automatic enable_without_oscillator(output bit idle_ok, output real t0_ns);
+        en = 1'b0;
+        stop_oscillator();
+        hold_idle(5000.0, idle_ok);
+        #(uniform(0.0, 500.0));
+        en = 1'b1;
+        t0_ns = $realtime;
+    endtask
+
     // Judge a final code against 1.00 MHz
     task automatic judge(input real f14_mhz, input int trial, output bit ok, output real error_pct);
         real best_pct;
@@ -255,12 +265,7 @@ module trim_search_tb;
                ok && idle_ok && search_ok, error_pct);
 
         // Oscillator that never starts
-        en = 1'b0;
-        stop_oscillator();
-        hold_idle(5000.0, idle_ok);
-        #(uniform(0.0, 500.0));
-        en = 1'b1;
-        t0_ns = $realtime;
+        enable_without_oscillator(idle_ok, t0_ns);
         wait_done(2 * QUIET_CYCLES, seen, cycles);
         delay = (done_rise_ns - t0_ns) / REF_PERIOD_NS;
         ok = seen && error === 1'b1 && code === 5'd14;
@@ -278,12 +283,7 @@ module trim_search_tb;
         record($sformatf("search after an error, error %.3f %%", error_pct), search_ok && idle_ok, error_pct);
 
         // Supply ramp after en: the oscillator starts 90 us after en, past the timeout
-        en = 1'b0;
-        stop_oscillator();
-        hold_idle(5000.0, idle_ok);
-        #(uniform(0.0, 500.0));
-        en = 1'b1;
-        t0_ns = $realtime;
+        enable_without_oscillator(idle_ok, t0_ns);
         fork
             begin
                 #(90000.0);
