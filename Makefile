@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic run check test test-logic flow clean
+.PHONY: all netlists logic layout run check test test-logic flow clean
 
 all: netlists logic
 
@@ -21,6 +21,17 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/xschem build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' build/xschem/$*.spice > $@
+
+# Layout of the drawn cells into build/gds, each script run alone with a TMPDIR of its own
+# because the kit's PCell library is registered by every process that imports it.
+LAYOUT_SCRIPTS := $(sort $(wildcard layout/draw_*.py))
+layout:
+	@mkdir -p build/gds
+	@for script in $(LAYOUT_SCRIPTS); do \
+	  echo "== $$script"; \
+	  scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON) $$script build/gds || exit 1; \
+	  rm -rf $$scratch; \
+	done
 
 clean:
 	rm -rf build
