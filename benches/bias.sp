@@ -39,10 +39,10 @@ xwire vbias vss cparasitic C=50f
 Vsup_a vdd_a 0 pwl(0 0 10u {vdd})
 Vlogic_a vlogic_a 0 {vdd_logic}
 Vtails_a vtails_a 0 pwl(0 0 10u {vdd})
-Ven_a en_drive 0 pwl(0 0 10u {vdd} 40u {vdd} 40.005u 0 60u 0 60.005u {vdd})
-Venb_a enb_drive 0 pwl(0 0 40u 0 40.005u {vdd} 60u {vdd} 60.005u 0)
-Ren_a en_drive en_a 1k
-Renb_a enb_drive enb_a 1k
+* en comes from the logic through the IP's own level shifter, as in tone_analog. An ideal
+* source through 1 kOhm stopped ff_hot with "timestep too small" at the ready edge.
+Ven_a en_logic_a 0 pwl(0 {vdd_logic} 40u {vdd_logic} 40.002u 0 60u 0 60.002u {vdd_logic})
+Xshiften_a vdd_a vlogic_a 0 en_logic_a en_a enb_a level_shifter
 Xdelay_a vdd_a 0 en_a ready_a readyb_a release_a releaseb_a start_delay
 Xa vdd_a 0 en_a enb_a readyb_a vbias_a vcm_a vstart_a bias_source
 * enable routes, as in tone_analog

@@ -131,3 +131,4 @@ Failures met on the way:
 - M12 at 2 by 4 um, the size of the scratch study, sat only 36 mV below its ZTC gate voltage at -20 C. Its ZTC point must be taken with its source at vbias, because the body effect lifts it from 1.09 to 1.28 V. M12 is 2.4 by 4 um (76 mV at tt).
 - The first code step of the bias bench drove the code lines from ideal sources, which switched each segment's pass switch and pull-down together and shorted vbias to 62 mV. Through the IP's level shifters the falling line leads, so the switches break before they make: the dip is 139 mV at tt and vbias recovers within 1% in 0.22 us.
 - At a 100 ns largest step the bias bench stopped with "timestep too small" during the supply ramp with the follower fault, and on en_a about 1 us after enable. 30 fF on en and enb and a 50 ns step passed both with 13 base units; with 14 base units it stopped on en_a again at 50 ns and runs through at 20 ns (run build/bias_m2_tt, 196 CPU s).
+- With the two vcm buffers' tails added to the load of vbias, the bias bench stopped at ff_hot with "timestep too small" on en_a 0.73 us after enable, when the start delay's ready edge pulls its second ramp's feed node from 3.6 V to 0 V in one step (a hand run of the same deck stopped at 60.74 us went through, so the stop hangs on the step sequence). The bench then drove en from an ideal source through 1 kOhm. It now takes en from the IP's own level shifter, as tone_analog does, and runs through at tt, ss_cold and ff_hot (runs build/bias_ls_tt, _ss_cold and _ff_hot; vbias supply change 1.143, 1.141 and 1.154 mV).
