@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic layout run check test test-logic flow clean
+.PHONY: all netlists logic layout run check test test-logic flow clean mismatch-300 check-two-cores
 
 all: netlists logic
 
@@ -72,3 +72,19 @@ check: all test
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Runs outside CI
+
+# Spread of tracking over 300 mismatch samples of the pair bench at tt. Samples that miss
+# or give no value are counted, so signoff's own verdict on them does not stop the summary.
+mismatch-300: all
+	@mkdir -p build
+	-signoff sim signoff/tone.toml pair --corner tt --samples 300 --out build/mismatch_300 > build/mismatch_300.log 2>&1
+	$(PYTHON) -m tone_measure.mismatch build/mismatch_300/spec/pair 300
+
+# The whole sign-off on two cores, with its wall time
+check-two-cores:
+	@mkdir -p build
+	@start=$$(date +%s); taskset -c 0,1 $(MAKE) check; status=$$?; \
+	echo "make check on cores 0 and 1: exit $$status after $$(( $$(date +%s) - start )) s" | tee build/two_cores.txt; \
+	exit $$status

@@ -1,0 +1,34 @@
+"""Mismatch summary of the pair bench's samples"""
+
+import pytest
+
+from tone_measure import mismatch
+
+
+def make_samples(folder, values):
+    for index, value in enumerate(values, start=1):
+        sample = folder / f"tt_sample_{index}"
+        sample.mkdir()
+        if value is not None:
+            (sample / "post.log").write_text(f"f0_mhz = 1.0\ntrack_pct = {value}\n")
+
+
+def test_mean_sigma_and_misses(tmp_path):
+    make_samples(tmp_path, [1.0, 3.0, None, 4.5])
+    text = mismatch.summary(mismatch.read_samples(tmp_path), 4)
+    assert "measured 3, no value 1" in text
+    assert "mean 2.833 %, sigma 1.756 %" in text
+    assert "no value: tt_sample_3" in text
+    assert "over the limit: tt_sample_4 4.500 %" in text
+
+
+def test_missing_samples_fail(tmp_path):
+    make_samples(tmp_path, [1.0, 2.0])
+    with pytest.raises(SystemExit):
+        mismatch.summary(mismatch.read_samples(tmp_path), 300)
+
+
+def test_no_values_fail(tmp_path):
+    make_samples(tmp_path, [None, None, None])
+    with pytest.raises(SystemExit):
+        mismatch.summary(mismatch.read_samples(tmp_path), 3)
