@@ -134,9 +134,9 @@ N 820 400 1400 400 {lab=vss}
 N 1400 400 1500 400 {lab=vss}
 N 1500 400 1600 400 {lab=vss}
 C {devices/lab_pin.sym} 160 400 0 0 {name=l24 lab=vss}
-T {Measured on the schematic
-pair bench, 1 MHz ripple on the filter's copy: 0.51 mV pp at tt, 0.34 mV at ss_cold,
-0.89 mV at ff_hot (0.15, 0.11 and 0.22 mV on the oscillator's copy)
-offset against the divider: +0.59 mV at tt, +0.47 mV at ss_cold, +0.75 mV at ff_hot
-current: 4.46 uA at tt, 3.55 uA at ss_cold, 5.51 uA at ff_hot
+T {Measured on the schematic (pair bench in the CI run, base of 14 units)
+1 MHz ripple on the filter's copy: 0.49 mV pp at tt, 0.32 mV at ss_cold,
+0.85 mV at ff_hot (0.15, 0.10 and 0.22 mV on the oscillator's copy)
+offset against the divider: +0.59 mV at tt, +0.46 mV at ss_cold, +0.77 mV at ff_hot
+current: 4.45 uA at tt, 3.32 uA at ss_cold, 5.74 uA at ff_hot
 .ac of the cell with 0.5 pF: 1.84 kOhm at 1 MHz at tt, 2.32 kOhm and 55 degrees at ss_cold} 0 480 0 0 0.2 0.2 {}

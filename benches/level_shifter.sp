@@ -1,0 +1,33 @@
+* Level shifter bench: delay of both edges into a route load
+
+.include ../build/netlist/level_shifter.spice
+
+.param vdd=3.3 vdd_logic=1.2
+
+vdd vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
+
+* logic input with 2 ns edges, as from the trim search's flip-flops
+vin in 0 pulse(0 {vdd_logic} 100n 2n 2n 500n 1u)
+xdut vdd vdd_logic 0 in out outb level_shifter
+
+* route loads of one code line, as in tone_analog
+xwout out 0 cparasitic C=30f
+xwoutb outb 0 cparasitic C=30f
+
+.control
+set num_threads=1
+tran 0.1n 1u
+let logic_half = @vlogic[dc] / 2
+let high_half = @vdd[dc] / 2
+let supply = @vdd[dc]
+meas tran rise_ns trig v(in) val=$&logic_half rise=1 targ v(out) val=$&high_half rise=1
+meas tran fall_ns trig v(in) val=$&logic_half fall=1 targ v(out) val=$&high_half fall=1
+meas tran outb_fall_ns trig v(in) val=$&logic_half rise=1 targ v(outb) val=$&high_half fall=1
+meas tran out_high find v(out) at=500n
+meas tran out_low find v(out) at=990n
+let delay_ns = max(max(rise_ns, fall_ns), outb_fall_ns) * 1e9
+let swing_pct = (out_high - out_low) / supply * 100
+print delay_ns swing_pct
+.endc
+.end
