@@ -90,6 +90,10 @@ clp lp_out 0 2p
 
 .control
 set num_threads=1
+* 100 GOhm from every node to ground
+* With the common 1 TOhm the operating point at code 8 at tt was found neither by stepping
+* nor by the transient fallback (CI run of the schematic).
+option rshunt=1e11
 save v(xbp.n1) v(xbp.n2) v(vin) v(vcm) v(vbias)
 * Newton, gmin and source stepping fail at 5 of the 32 codes at ss_cold and at most codes
 * at ff_hot. There ngspice falls back to a transient from zero with every source at its

@@ -4,7 +4,8 @@ import os
 import re
 import subprocess
 import sys
-import time
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import waveform
@@ -25,6 +26,7 @@ MAX_STEP = 20e-9
 SETTLED = 0.02
 TIMED_CYCLES = 10
 TEMPERATURES = [-20, 0, 55, 85]
+WORKERS = 3
 # A "singular matrix" warning on the first iteration of the operating point is not here,
 # because gmin stepping goes on from it; an operating point that does not converge ends in
 # an Error line or in the transient fallback, which both are.
@@ -75,27 +77,35 @@ class Runner:
         self.logic = float(os.environ.get("SIGNOFF_VDD_LOGIC", "1.2"))
         self.cpu = 0.0
         self.count = 0
+        self.lock = threading.Lock()
+
+    def say(self, line):
+        with self.lock:
+            print(line, flush=True)
 
     def frequency(self, code, temperature=27, supply=3.3):
-        self.count += 1
-        place = self.folder / f"run{self.count:02d}_code{code}_{temperature}C_{supply}V"
+        with self.lock:
+            self.count += 1
+            place = self.folder / f"run{self.count:02d}_code{code}_{temperature}C_{supply}V"
         place.mkdir(parents=True, exist_ok=True)
         (place / "deck.sp").write_text(deck(self.header, self.netlist, code, temperature, supply, self.logic))
-        print(f"running code {code} at {temperature} C and {supply} V", flush=True)
-        begin = time.process_time()
-        begin_children = os.times().children_user
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=place, capture_output=True, text=True)
-        self.cpu += os.times().children_user - begin_children + time.process_time() - begin
-        log = done.stdout + done.stderr
-        (place / "run.log").write_text(log)
-        if done.returncode != 0 or ERRORS.search(log):
+        self.say(f"running code {code} at {temperature} C and {supply} V")
+        # wait4 gives this child's own CPU time, which holds while two runs share the process
+        with open(place / "run.log", "w") as log:
+            child = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(child.pid, 0)
+            child.returncode = os.waitstatus_to_exitcode(status)
+        with self.lock:
+            self.cpu += usage.ru_utime + usage.ru_stime
+        log = (place / "run.log").read_text(errors="replace")
+        if child.returncode != 0 or ERRORS.search(log):
             raise waveform.MeasureError(f"ngspice failed in {place}")
         t, (node,) = waveform.read_columns(place / "run.txt", 1)
         centre = float(node[t >= STOP - TIMED_CYCLES * 1e-6].mean())
         settled, amplitude = waveform.settle_time(t, node, centre, ENABLE, share=SETTLED)
         value = waveform.frequency(t, node, centre, start=ENABLE + settled, least_cycles=TIMED_CYCLES)
-        print(f"  {value / 1e6:.5f} MHz, {amplitude * 1e3:.1f} mV, timed from {settled * 1e6:.1f} us after enable",
-              flush=True)
+        self.say(f"  {place.name}: {value / 1e6:.5f} MHz, {amplitude * 1e3:.1f} mV, timed from {settled * 1e6:.1f} us"
+                 " after enable")
         return value
 
 
@@ -117,9 +127,13 @@ def nearest_code(frequency_at, target=1.0e6):
 def measure(folder):
     runner = Runner(folder)
     code, reference = nearest_code(runner.frequency)
-    held = {temperature: runner.frequency(code, temperature=temperature) for temperature in TEMPERATURES}
-    low = runner.frequency(code, supply=3.0)
-    high = runner.frequency(code, supply=3.6)
+    # The six runs at the held code are independent, so they run WORKERS at a time, each
+    # ngspice on one thread. One after another they took the bench past its time-out.
+    cases = [{"temperature": temperature} for temperature in TEMPERATURES] + [{"supply": 3.0}, {"supply": 3.6}]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        values = list(pool.map(lambda case: runner.frequency(code, **case), cases))
+    held = dict(zip(TEMPERATURES, values))
+    low, high = values[len(TEMPERATURES):]
     report("code", code)
     report("f27_mhz", reference / 1e6)
     for temperature, value in held.items():

@@ -90,6 +90,8 @@ At ss_cold the drift run at 85 C ran to its end and was then judged failed, beca
 
 Under Gear the oscillator ran slow at the 20 ns largest step that every bench used. A convergence run halved the step on one drift deck (code 14, tt, 27 C, 3.3 V, 60 us, timed over the settled cycles; scratch runs, schematic before the vcm buffers): 1.01535 MHz at 20 ns, 1.01828 MHz at 10 ns, 1.01914 MHz at 5 ns and 1.01938 MHz at 2.5 ns, in 187, 246, 259 and 362 CPU s. The last halving moves the frequency 0.024%, inside the 0.05% asked, so the benches that judge the oscillator's frequency itself (pair and system) run at a 5 ns largest step. The drift bench judges a ratio of frequencies at one code. From 20 to 5 ns the ratio of the frequencies at 85 C and -20 C moved 0.019 points (-0.093% against -0.074%, scratch runs at tt), so the drift bench keeps the 20 ns step.
 
+In the CI run the drift bench, by then eight 60 us runs of the whole IP one after another, reached its 30-minute time-out during the supply runs at every corner. The six runs at the held code are independent, and now run three at a time, each ngspice on one thread. At tt the bench ran seven runs in 1,969 CPU s and about 20 minutes of wall time with two at a time, on a machine shared with other runs (run build/drift_p_tt). It found code 14 nearest 1.00 MHz (0.99728 MHz), held the oscillator within 3.48% from -20 to 85 C, and moved it 2.08% from 3.0 to 3.6 V, over the 2% of the architecture, Temperature and supply.
+
 ## Drift timed during the start
 
 The drift bench timed the oscillator from 25 us after enable, while the amplitude still grew, and a smaller amplitude compresses the integrators less and runs faster. At tt every cycle peak lies within 2% of the final amplitude only 39 us after enable. The bench now runs 60 us, finds the time from which every peak lies within 2% of the final amplitude, and times at least 10 cycles after it, or fails. A shorter run was tried: bench switches held node i 60 mV from vcm and node q on vcm until 8 us after enable, so that the oscillator would start near its final amplitude. The amplitude fell from 76 to 32 mV within 4 us of the release and grew again as slowly as from the IP's own start (scratch run at tt, -20 C). The cause was not traced further, and the bench trick was dropped.
@@ -119,6 +121,8 @@ With the buffers, vcm no longer pulls the oscillator: at tt it ran at 1.0432 MHz
 ## Operating point of the pair bench after the re-centring
 
 With the base at 14 units, the 4.46 pF integrators and the vcm buffers, the pair bench's operating point for the .ac was found neither by stepping nor by the transient fallback at tt, which stopped on the enable line, and one node of an off tail stack in the filter's dummy OTA went to nan (run build/pair_m2_tt). Removing the node guesses, raising the iteration limits or giving the fallback a 20 us supply ramp did not help (scratch runs at tt). With 10 GOhm from every node to ground instead of 1 TOhm, gmin stepping converged. The pair bench now sets that shunt for its whole run, so that the transient's end and the operating point stay comparable (run build/pair_m3_tt: vcm within 1 mV, vbias within 0.05%). The shunt also changed the start after enable: the largest excursion of node i from vcm fell from 104 to 62 mV at tt, so that figure depends on how the nodes that float while the IP is disabled are charged. Hold switches of 0.6 um instead of 0.3 um cut the excursion, but the operating point failed again (run build/pair_m4_tt), and the holds stay at 0.3 um.
+
+In the CI run the trim bench at tt found no operating point at code 8 by stepping or by the transient fallback, so its three rows had no value there. With 10 GOhm from every node to ground, as in the pair bench, every code converged at tt, but the filter's f0 fell 0.10 to 0.27% at ss_cold against the CI run (code 31 from 1.0261 to 1.0232 MHz, under the trim_reach_high row), because 0.1 nA a volt is not small against the sub-microamp bias currents of the cold corner. With 100 GOhm every code converges at tt (run build/trim_r11_tt), and f0 moves at most 0.025% from the CI run at tt and ss_cold (code 31 at ss_cold 1.0258 MHz, run build/trim_r11_ss_cold). The trim bench now uses 100 GOhm. The pair bench still runs with 10 GOhm, which may move its absolute f0 and f_osc by a similar amount at ss_cold. That has not been measured.
 
 ## Bias feed on rppd
 
