@@ -30,9 +30,8 @@ METAL = {
 # Substrate tie reach (LU.b), um
 TIE_REACH = 20.0
 
-# The reach is a 256-gon inscribed in the circle of TIE_REACH, which falls
-# short of the circle by at most 1.5 nm, so the check never passes an N+
-# point beyond 20 um.
+# Draw the reach as a 256-gon inscribed in the 20 um circle. It errs inward by
+# at most 1.5 nm, below the 5 nm grid.
 REACH_SIDES = 256
 
 # Wide-line spacing rules: name, layer, line wider than, parallel run above, space (um)
@@ -100,7 +99,9 @@ def check_latchup(layout, cell):
     nplus = activ - psd - region(layout, cell, NSD_BLOCK) - nwell
     ties = ((activ & psd) - nwell).interacting(region(layout, cell, CONT))
 
-    # Cut away what lies within reach of a tie
+    # Cut away what lies within reach of a tie. Every part of the N+ must be in
+    # reach, which is stricter than the PDK's deck: it flags only N+ shapes with
+    # no part in reach, and it grows the ties by octagons.
     radius = TIE_REACH / dbu
     circle = db.Polygon([
         db.Point(round(radius * math.cos(2 * math.pi * k / REACH_SIDES)),

@@ -24,8 +24,10 @@ RULES = ["LU.b"] + [f"M{n}.{kind}" for n in range(1, 6) for kind in "ef"] + ["TM
 
 @dataclass
 class Case:
-    """A drawn cell with the violation count of each rule, text that the worst
-    place of one rule must hold, and the rules that the kit's deck flags on it"""
+    """A drawn cell with the violation count of each rule and text that the
+    worst place of one rule must hold. kit lists the rules that the PDK's own
+    deck flagged on the cell, run by its run_drc.py with the latchup, metal1,
+    metaln and topmetal2 tables on one thread."""
     name: str
     shapes: list
     counts: dict = field(default_factory=dict)
@@ -88,6 +90,7 @@ LATCHUP = [
          ("LU.b", "at (21.050, ", "20.050 um from the nearest tie")),
 
     Case("lu_diagonal_inside", tie() + nplus(15.5, 12.5, 16, 13)),
+    Case("lu_off_axis_inside", tie() + nplus(18.5, 7.95, 19, 8.45)),
 
     # The kit reaches out with octagons, so it passes this corner at 20.62 um.
     Case("lu_diagonal_outside", tie() + nplus(19.5, 8.5, 20, 9), {"LU.b": 1},
