@@ -136,3 +136,7 @@ Failures met on the way:
 - The first code step of the bias bench drove the code lines from ideal sources, which switched each segment's pass switch and pull-down together and shorted vbias to 62 mV. Through the IP's level shifters the falling line leads, so the switches break before they make: the dip is 139 mV at tt and vbias recovers within 1% in 0.22 us.
 - At a 100 ns largest step the bias bench stopped with "timestep too small" during the supply ramp with the follower fault, and on en_a about 1 us after enable. 30 fF on en and enb and a 50 ns step passed both with 13 base units; with 14 base units it stopped on en_a again at 50 ns and runs through at 20 ns (run build/bias_m2_tt, 196 CPU s).
 - With the two vcm buffers' tails added to the load of vbias, the bias bench stopped at ff_hot with "timestep too small" on en_a 0.73 us after enable, when the start delay's ready edge pulls its second ramp's feed node from 3.6 V to 0 V in one step (a hand run of the same deck stopped at 60.74 us went through, so the stop hangs on the step sequence). The bench then drove en from an ideal source through 1 kOhm. It now takes en from the IP's own level shifter, as tone_analog does, and runs through at tt, ss_cold and ff_hot (runs build/bias_ls_tt, _ss_cold and _ff_hot; vbias supply change 1.143, 1.141 and 1.154 mV).
+
+## Mismatch of one OTA's gm
+
+Ten samples of the pair bench in the CI run gave track_pct from 0.43 to 4.25% (mean 2.44%, sigma 1.34% over the nine that gave a value), against the architecture's mismatch budget of 0.5% sigma for tracking. A scratch study took eight ota instances at code 14 with an ideal vbias (0.957 V), inputs and outputs on 1.65 V, and the kit's mismatch libraries over seeds 1 to 10, 80 samples in all: gm is 29.91 uS with a sigma of 0.85%. Quadrupling the gate area of one group at a time (W and L both doubled, same seeds) split that variance roughly as follows: the PMOS mirrors M1/M2 about 0.51% sigma, the NMOS mirror M5/M6 about 0.51%, the input pairs nothing measurable, and about 0.45% left for the tails and the cascode bias devices (doubling the tails' L moved their current as well, so their share was not separated). Two integrators of the oscillator against two of the filter give tracking a sigma near one OTA's, so the mirrors must grow before the ten-sample row can hold with margin, and their larger gate capacitance must keep the mirror poles above the 30 MHz that the Q row asks. This is not done yet.
