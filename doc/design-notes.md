@@ -140,3 +140,7 @@ Failures met on the way:
 ## Mismatch of one OTA's gm
 
 Ten samples of the pair bench in the CI run gave track_pct from 0.43 to 4.25% (mean 2.44%, sigma 1.34% over the nine that gave a value), against the architecture's mismatch budget of 0.5% sigma for tracking. A scratch study took eight ota instances at code 14 with an ideal vbias (0.957 V), inputs and outputs on 1.65 V, and the kit's mismatch libraries over seeds 1 to 10, 80 samples in all: gm is 29.91 uS with a sigma of 0.85%. Quadrupling the gate area of one group at a time (W and L both doubled, same seeds) split that variance roughly as follows: the PMOS mirrors M1/M2 about 0.51% sigma, the NMOS mirror M5/M6 about 0.51%, the input pairs nothing measurable, and about 0.45% left for the tails and the cascode bias devices (doubling the tails' L moved their current as well, so their share was not separated). Two integrators of the oscillator against two of the filter give tracking a sigma near one OTA's, so the mirrors must grow before the ten-sample row can hold with margin, and their larger gate capacitance must keep the mirror poles above the 30 MHz that the Q row asks. This is not done yet.
+
+## Supply sensitivity of the oscillator
+
+The drift bench moved the oscillator 2.08% from 3.0 to 3.6 V at tt (run build/drift_p_tt), over the architecture's 2%. Scratch operating points of one ota at code 14 split the cause. Its gm rose 2.00% from 3.0 to 3.6 V with vbias at the bias bench's values for those supplies (0.95631 and 0.95745 V) and the inputs and output on vdd/2. Holding vbias at one value left 1.64% of it, so the 1.14 mV that vbias moves is worth only 0.36%. With vbias held, raising vdd from 3.0 to 3.6 V with the inputs held at 1.5 V gave +0.64%, and raising the inputs and output from 1.5 to 1.8 V at a fixed vdd gave +0.64 to 0.83%. The OTA's own supply and common-mode sensitivity, the tails' and mirrors' output conductance, sets the figure, not the bias source. This is not repaired yet.
