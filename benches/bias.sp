@@ -227,6 +227,11 @@ wrdata bias_tran.txt v(vbias_a)
 echo "operating points from -20 to 85 C"
 delete all
 
+* 100 GOhm from every node to ground for the operating points
+* With the common 1 TOhm the held source's operating point at 0 C fell back to a transient
+* at ff, 85 C, 3.0 V (a crossing run outside CI).
+option rshunt=1e11
+
 * switch off instances B and C, which serve only the transient
 * At ss_cold their operating points sent the 0 C analysis into ngspice's transient fallback.
 alter vsup_b dc = 0

@@ -144,3 +144,4 @@ Ten samples of the pair bench in the CI run gave track_pct from 0.43 to 4.25% (m
 ## Supply sensitivity of the oscillator
 
 The drift bench moved the oscillator 2.08% from 3.0 to 3.6 V at tt (run build/drift_p_tt), over the architecture's 2%. Scratch operating points of one ota at code 14 split the cause. Its gm rose 2.00% from 3.0 to 3.6 V with vbias at the bias bench's values for those supplies (0.95631 and 0.95745 V) and the inputs and output on vdd/2. Holding vbias at one value left 1.64% of it, so the 1.14 mV that vbias moves is worth only 0.36%. With vbias held, raising vdd from 3.0 to 3.6 V with the inputs held at 1.5 V gave +0.64%, and raising the inputs and output from 1.5 to 1.8 V at a fixed vdd gave +0.64 to 0.83%. The OTA's own supply and common-mode sensitivity, the tails' and mirrors' output conductance, sets the figure, not the bias source. This is not repaired yet.
+- In a crossing run at ff, 85 C and 3.0 V the held source's operating point at 0 C fell back to a transient, which the bench refuses. The bench's operating points after the transient now run with 100 GOhm from every node to ground, as in the trim bench. That crossing then met every bias row (run build/cross2_bias_ff_hot_low), and at tt the figures moved by at most 0.01 mV of ZTC margin and 0.001 points of gm drift (run build/bias_sh_tt).
