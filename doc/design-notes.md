@@ -136,6 +136,7 @@ Failures met on the way:
 - The first code step of the bias bench drove the code lines from ideal sources, which switched each segment's pass switch and pull-down together and shorted vbias to 62 mV. Through the IP's level shifters the falling line leads, so the switches break before they make: the dip is 139 mV at tt and vbias recovers within 1% in 0.22 us.
 - At a 100 ns largest step the bias bench stopped with "timestep too small" during the supply ramp with the follower fault, and on en_a about 1 us after enable. 30 fF on en and enb and a 50 ns step passed both with 13 base units; with 14 base units it stopped on en_a again at 50 ns and runs through at 20 ns (run build/bias_m2_tt, 196 CPU s).
 - With the two vcm buffers' tails added to the load of vbias, the bias bench stopped at ff_hot with "timestep too small" on en_a 0.73 us after enable, when the start delay's ready edge pulls its second ramp's feed node from 3.6 V to 0 V in one step (a hand run of the same deck stopped at 60.74 us went through, so the stop hangs on the step sequence). The bench then drove en from an ideal source through 1 kOhm. It now takes en from the IP's own level shifter, as tone_analog does, and runs through at tt, ss_cold and ff_hot (runs build/bias_ls_tt, _ss_cold and _ff_hot; vbias supply change 1.143, 1.141 and 1.154 mV).
+- In a crossing run at ff, 85 C and 3.0 V the held source's operating point at 0 C fell back to a transient, which the bench refuses. The bench's operating points after the transient now run with 100 GOhm from every node to ground, as in the trim bench. That crossing then met every bias row (run build/cross2_bias_ff_hot_low), and at tt the figures moved by at most 0.01 mV of ZTC margin and 0.001 points of gm drift (run build/bias_sh_tt).
 
 ## Mismatch of one OTA's gm
 
@@ -144,4 +145,3 @@ Ten samples of the pair bench in the CI run gave track_pct from 0.43 to 4.25% (m
 ## Supply sensitivity of the oscillator
 
 The drift bench moved the oscillator 2.08% from 3.0 to 3.6 V at tt (run build/drift_p_tt), over the architecture's 2%. Scratch operating points of one ota at code 14 split the cause. Its gm rose 2.00% from 3.0 to 3.6 V with vbias at the bias bench's values for those supplies (0.95631 and 0.95745 V) and the inputs and output on vdd/2. Holding vbias at one value left 1.64% of it, so the 1.14 mV that vbias moves is worth only 0.36%. With vbias held, raising vdd from 3.0 to 3.6 V with the inputs held at 1.5 V gave +0.64%, and raising the inputs and output from 1.5 to 1.8 V at a fixed vdd gave +0.64 to 0.83%. The OTA's own supply and common-mode sensitivity, the tails' and mirrors' output conductance, sets the figure, not the bias source. This is not repaired yet.
-- In a crossing run at ff, 85 C and 3.0 V the held source's operating point at 0 C fell back to a transient, which the bench refuses. The bench's operating points after the transient now run with 100 GOhm from every node to ground, as in the trim bench. That crossing then met every bias row (run build/cross2_bias_ff_hot_low), and at tt the figures moved by at most 0.01 mV of ZTC margin and 0.001 points of gm drift (run build/bias_sh_tt).
