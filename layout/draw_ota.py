@@ -20,6 +20,7 @@ TGO = (44, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 METAL3 = (30, 0)
+METAL4 = (50, 0)
 METAL3_PIN = (30, 25)
 METAL3_TEXT = (30, 25)
 
@@ -33,6 +34,7 @@ TRUNK_PITCH = 0.8
 TRUNK_WIDTH = 0.3
 STUB_WIDTH = 0.2
 ROW_GAP = 2.0
+DUMMY_GAP = 0.5
 
 
 # Read device sizes and nets from the schematic netlist
@@ -88,6 +90,15 @@ class Drawing:
         self.place("via_stack", {"b_layer": bottom, "t_layer": top,
                                  "vn_columns": 1, "vn_rows": 1}, x, y)
 
+    # Stub to a track; the mirror gate nets run on Metal4, above the other tracks
+    def stub_via(self, net, x, y):
+        if net not in QUIET_NETS:
+            self.via("Metal1", "Metal2", x, y)
+            return
+        self.via("Metal1", "Metal4", x, y)
+        for spec in (METAL2, METAL3):
+            self.box(spec, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+
     # Series chain of single fingers sharing diffusion
     # Each piece is (device, fingers); a device's fingers alternate between its
     # source and drain, so the chain continues from whichever net it ends on.
@@ -104,11 +115,14 @@ class Drawing:
                 fingers.append((device, device["gate"], net, following))
                 net = following
             self.used[name] += count
-        # end dummies have every terminal on the net they abut, so LVS drops them
+        # End dummies have every terminal on the supply, so LVS drops them. One that
+        # would abut a signal net stands apart on its own diffusion, to keep its gate
+        # and junction off that net.
         if dummies:
+            supply = "vdd" if fingers[0][0]["kind"] == "pmosHV" else "vss"
             first, last = fingers[0], fingers[-1]
-            fingers.insert(0, (first[0], first[2], first[2], first[2]))
-            fingers.append((last[0], last[3], last[3], last[3]))
+            fingers.insert(0, (first[0], supply, supply, supply, first[2] != supply))
+            fingers.append((last[0], supply, supply, supply, last[3] != supply))
         return fingers
 
     # One row of chains, left to right with a gap between chains
@@ -142,9 +156,13 @@ def layout_rows(drawing):
         kind = chains[0][0][0]["kind"]
         width = max(device["w"] for chain in chains for device, *_ in chain)
         for chain in chains:
-            for device, gate, left, right in chain:
+            for position, (device, gate, left, right, *apart) in enumerate(chain):
+                if apart and apart[0] and position > 0:
+                    x += 0.3 + DUMMY_GAP
                 fingers_at.append((x, device, gate, left, right))
                 x += device["l"] + 0.38
+                if apart and apart[0] and position == 0:
+                    x += 0.3 + DUMMY_GAP
             x += 0.3 + ROW_GAP
         placed.append((kind, width, fingers_at, x - ROW_GAP))
 
@@ -168,8 +186,14 @@ def layout_rows(drawing):
     trunk_nets = [net for net in PORTS if net in track_count]
     trunk_nets += sorted(net for net, count in track_count.items()
                          if count > 1 and net not in trunk_nets)
+    # mirror gate nets take their trunks on the free right side, away from other wires
+    quiet_trunks = [net for net in trunk_nets if net in QUIET_NETS]
+    trunk_nets = [net for net in trunk_nets if net not in QUIET_NETS]
     trunk_x = {net: 0.5 + TRUNK_PITCH * index for index, net in enumerate(trunk_nets)}
     x_array = 0.5 + TRUNK_PITCH * len(trunk_nets) + 2.0
+    width_array = max(length for *_, length in placed)
+    for index, net in enumerate(quiet_trunks):
+        trunk_x[net] = x_array + width_array + 2.0 + 4.0 * index
 
     well_rows = [kind == "pmosHV" for kind, *_ in placed]
     tracks = []   # (net, y, x_min, x_max)
@@ -220,7 +244,6 @@ def layout_rows(drawing):
         track[3] = x if track[3] is None else max(track[3], x)
 
     wells = []
-    width_array = max(length for *_, length in placed)
     for index, (kind, width, fingers_at, length) in enumerate(placed):
         y0 = row_y[index]
         done_terminals = set()
@@ -238,7 +261,7 @@ def layout_rows(drawing):
             drawing.via("GatPoly", "Metal1", x_gate, y0 - 0.53)
             track = track_of(gate, index, "gate")
             drawing.box(METAL1, x_gate - STUB_WIDTH / 2, y0 - 0.53, x_gate + STUB_WIDTH / 2, track[1])
-            drawing.via("Metal1", "Metal2", x_gate, track[1])
+            drawing.stub_via(gate, x_gate, track[1])
             reach(track, x_gate)
             # source and drain stubs up to their tracks
             for x_term, net in ((x + 0.15, left), (x + l + 0.53, right)):
@@ -247,7 +270,7 @@ def layout_rows(drawing):
                 done_terminals.add(round(x_term, 3))
                 track = track_of(net, index, "terminal")
                 drawing.box(METAL1, x_term - STUB_WIDTH / 2, y0, x_term + STUB_WIDTH / 2, track[1])
-                drawing.via("Metal1", "Metal2", x_term, track[1])
+                drawing.stub_via(net, x_term, track[1])
                 reach(track, x_term)
         if kind == "pmosHV":
             wells.append((x_row - 1.0, y0 - 1.2, x_row + length + 1.0, y0 + width + 1.2))
@@ -288,21 +311,24 @@ def layout_rows(drawing):
     for box in merged:
         drawing.box(NWELL, *box)
 
-    # Metal2 tracks, and Metal3 trunks at the left edge
+    # Metal2 tracks (Metal4 for the mirror gate nets), and Metal3 trunks
     trunk_span = {}
     for net, y_track, x_min, x_max, role, _ in tracks:
         if x_min is None:
             continue
+        quiet = net in QUIET_NETS
         if net in trunk_x:
             x_min = min(x_min, trunk_x[net])
+            x_max = max(x_max, trunk_x[net])
             if role != "tie":
-                drawing.via("Metal2", "Metal3", trunk_x[net], y_track)
+                drawing.via("Metal3" if quiet else "Metal2", "Metal4" if quiet else "Metal3", trunk_x[net], y_track)
             low, high = trunk_span.get(net, (y_track, y_track))
             trunk_span[net] = (min(low, y_track), max(high, y_track))
         if role != "tie":
             # keep a lone via's track above the Metal2 minimum area
             x_max = max(x_max, x_min + 0.6)
-            drawing.box(METAL2, x_min - 0.15, y_track - TRACK_WIDTH / 2, x_max + 0.15, y_track + TRACK_WIDTH / 2)
+            drawing.box(METAL4 if quiet else METAL2, x_min - 0.15, y_track - TRACK_WIDTH / 2,
+                        x_max + 0.15, y_track + TRACK_WIDTH / 2)
     for net, (low, high) in trunk_span.items():
         x = trunk_x[net]
         drawing.box(METAL3, x - TRUNK_WIDTH / 2, low - 0.3, x + TRUNK_WIDTH / 2, high + 0.3)
