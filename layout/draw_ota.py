@@ -12,7 +12,6 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-ACTIV = (1, 0)
 GATPOLY = (5, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
@@ -22,7 +21,6 @@ METAL2 = (10, 0)
 METAL3 = (30, 0)
 METAL4 = (50, 0)
 METAL3_PIN = (30, 25)
-METAL3_TEXT = (30, 25)
 
 PORTS = ["vdd", "vss", "vbias", "inp", "inn", "out",
          "c0", "c1", "c2", "c3", "c4", "c0b", "c1b", "c2b", "c3b", "c4b"]
@@ -145,12 +143,9 @@ def draw(cell, plan):
 # Place rows bottom up with a routing channel under each row and one above the last
 
 def layout_rows(drawing):
-    x_array = 0.0
     channels = []
     placed = []
     for chains in drawing.rows:
-        gates = []
-        terminals = []
         fingers_at = []
         x = 0.0
         kind = chains[0][0][0]["kind"]
@@ -196,8 +191,8 @@ def layout_rows(drawing):
         trunk_x[net] = x_array + width_array + 2.0 + 4.0 * index
 
     well_rows = [kind == "pmosHV" for kind, *_ in placed]
-    tracks = []   # (net, y, x_min, x_max)
-    ties = []     # (kind, y)
+    tracks = []   # net, y, x_min, x_max, role, row
+    ties = []     # kind, y
     y = 0.0
     row_y = []
     for index in range(len(placed) + 1):
@@ -217,9 +212,8 @@ def layout_rows(drawing):
             ties.append(("ntap" if (under_well or over_well) else "ptap", y))
             y += 0.5 + 1.5 if (under_well or over_well) else 0.5 + 0.9
         else:
+            # well edge between the NMOS and PMOS rows
             y += 3.0
-            well_edge = y - 1.5
-            ties.append(("edge", well_edge))
         for net in above:
             quiet = net in QUIET_NETS
             y += TRACK_PITCH if quiet else 0
@@ -253,7 +247,7 @@ def layout_rows(drawing):
             l = device["l"]
             w = device["w"]
             drawing.place(device["kind"], {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": 1},
-                          x, y0 - (w - width) * 0)
+                          x, y0)
             # gate contact under the finger
             x_gate = x + 0.34 + l / 2
             pad = min(l, 0.5)
@@ -282,8 +276,6 @@ def layout_rows(drawing):
 
     # ties across the whole array, joined to the vss or vdd trunk on Metal1
     for kind, y_tie in ties:
-        if kind == "edge":
-            continue
         if kind == "ptap":
             drawing.place("ptap1", {"w": "0.5u", "l": f"{width_array:.2f}u"}, x_array + width_array, y_tie, 90)
             net = "vss"
@@ -296,7 +288,6 @@ def layout_rows(drawing):
         drawing.box(METAL1, trunk_x[net] - 0.15, y_tie + half - 0.1, x_array + 0.5, y_tie + half + 0.1)
         drawing.via("Metal1", "Metal3", trunk_x[net], y_tie + half)
         drawing.box(METAL2, trunk_x[net] - 0.3, y_tie + half - 0.15, trunk_x[net] + 0.3, y_tie + half + 0.15)
-        track_count[net] = track_count.get(net, 0)
         tracks.append([net, y_tie + half, trunk_x[net], trunk_x[net], "tie", -1])
 
     # n-wells merged into one rectangle per group of rows
@@ -334,7 +325,7 @@ def layout_rows(drawing):
         drawing.box(METAL3, x - TRUNK_WIDTH / 2, low - 0.3, x + TRUNK_WIDTH / 2, high + 0.3)
         if net in PORTS:
             drawing.box(METAL3_PIN, x - TRUNK_WIDTH / 2, low - 0.3, x + TRUNK_WIDTH / 2, low + 0.7)
-            drawing.top.shapes(drawing.layer(METAL3_TEXT)).insert(
+            drawing.top.shapes(drawing.layer(METAL3_PIN)).insert(
                 db.DText(net, db.DTrans(db.DVector(x, low + 0.2))))
 
     # one thick-oxide rectangle over every device
