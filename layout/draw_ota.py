@@ -188,7 +188,10 @@ def layout_rows(drawing):
     x_array = 0.5 + TRUNK_PITCH * len(trunk_nets) + 2.0
     width_array = max(length for *_, length in placed)
     for index, net in enumerate(quiet_trunks):
-        trunk_x[net] = x_array + width_array + 2.0 + 4.0 * index
+        rows = [row for row, (kind, width, fingers_at, length) in enumerate(placed)
+                if any(net in finger[2:] for finger in fingers_at)]
+        right = max(placed[row][3] for row in range(min(rows), max(rows) + 1))
+        trunk_x[net] = x_array + (width_array + right) / 2 + 2.0 + 4.0 * index
 
     well_rows = [kind == "pmosHV" for kind, *_ in placed]
     tracks = []   # net, y, x_min, x_max, role, row
@@ -355,16 +358,11 @@ def input_row(drawing, segments):
 
 
 def plan_ota(drawing):
-    # bias diode stack and cascode bias
-    drawing.row([drawing.chain("vcn", [(f"MBN{k}", 1) for k in range(1, 7)], dummies=False)])
-
-    # NMOS output mirror and code switches
-    ng = {name: drawing.devices[name]["ng"] for name in ("M5", "M6", "M7", "M8")}
-    mirror = drawing.chain("yn", [("M7", ng["M7"]), ("M5", ng["M5"]), ("M6", ng["M6"]), ("M8", ng["M8"])])
+    # bias diode stack and code switches
     switches = drawing.chain("vbias", [("MSb4", 1), ("MDb4", 1), ("MDb3", 1), ("MSb3", 1),
                                        ("MSb2", 1), ("MDb2", 1), ("MDb1", 1), ("MSb1", 1),
                                        ("MSb0", 1), ("MDb0", 1)], dummies=False)
-    drawing.row([mirror, switches])
+    drawing.row([drawing.chain("vcn", [(f"MBN{k}", 1) for k in range(1, 7)], dummies=False), switches])
 
     # tail rows, pairs sharing their tail node
     drawing.row([drawing.chain("vss", [("MTbase", 2), ("MTb4", 2), ("MTbase", 2), ("MTb2", 1)])])
@@ -382,13 +380,17 @@ def plan_ota(drawing):
     drawing.row([input_row(drawing, ["base", "b1", "b3", "b4", "base"])])
     drawing.row([input_row(drawing, ["base", "base", "b4", "base", "base", "base"])])
 
+    # PMOS cascode bias stacks
+    drawing.row([drawing.chain("vcp", [(f"MBP{k}", 1) for k in range(1, 5)] + [(f"MBC{k}", 1) for k in range(4, 0, -1)], dummies=False)])
+
     # PMOS loads: mirror and cascode of each side share one strip
     ng = {name: drawing.devices[name]["ng"] for name in ("M1a", "M2a", "M3a", "M4a", "M1b", "M2b", "M3b", "M4b")}
     drawing.row([drawing.chain("xp", [("M3a", ng["M3a"]), ("M1a", ng["M1a"]), ("M2a", ng["M2a"]), ("M4a", ng["M4a"])]),
                  drawing.chain("xn", [("M3b", ng["M3b"]), ("M1b", ng["M1b"]), ("M2b", ng["M2b"]), ("M4b", ng["M4b"])])])
 
-    # PMOS cascode bias stacks
-    drawing.row([drawing.chain("vcp", [(f"MBP{k}", 1) for k in range(1, 5)] + [(f"MBC{k}", 1) for k in range(4, 0, -1)], dummies=False)])
+    # NMOS output mirror above the loads, so that yn and out stay short
+    ng = {name: drawing.devices[name]["ng"] for name in ("M5", "M6", "M7", "M8")}
+    drawing.row([drawing.chain("yn", [("M7", ng["M7"]), ("M5", ng["M5"]), ("M6", ng["M6"]), ("M8", ng["M8"])])])
 
 
 def plan_ota_negative(drawing):
@@ -398,11 +400,6 @@ def plan_ota_negative(drawing):
                                          ("MSb2", 1), ("MDb2", 1), ("MDb1", 1), ("MSb1", 1),
                                          ("MSb0", 1), ("MDb0", 1)], dummies=False),
                  drawing.chain("tail_b2", [(f"MTb2{k}", 1) for k in range(1, 5)], dummies=False)])
-
-    # NMOS output mirror
-    ng = {name: drawing.devices[name]["ng"] for name in ("M5", "M6", "M7", "M8")}
-    drawing.row([drawing.chain("yn", [("M7", ng["M7"]), ("M5", ng["M5"])]),
-                 drawing.chain("no1", [("M6", ng["M6"]), ("M8", ng["M8"])])])
 
     # long tail stacks of the small segments
     drawing.row([drawing.chain("tail_b1", [(f"MTb1{k}", 1) for k in range(1, 9)])])
@@ -427,6 +424,11 @@ def plan_ota_negative(drawing):
                  drawing.chain("op1", [("M2a", ng["M2a"]), ("M4a", ng["M4a"])]),
                  drawing.chain("vcp", [("MBP", 1), ("MBC", 1)], dummies=False)])
     drawing.row([drawing.chain("xn", [("M3b", ng["M3b"]), ("M1b", ng["M1b"]), ("M2b", ng["M2b"]), ("M4b", ng["M4b"])])])
+
+    # NMOS output mirror above the loads
+    ng = {name: drawing.devices[name]["ng"] for name in ("M5", "M6", "M7", "M8")}
+    drawing.row([drawing.chain("yn", [("M7", ng["M7"]), ("M5", ng["M5"])]),
+                 drawing.chain("no1", [("M6", ng["M6"]), ("M8", ng["M8"])])])
 
 
 def save_image(drawing, path):
