@@ -65,7 +65,6 @@ class Drawing:
         self.devices = read_devices(cell)
         self.variants = {}
         self.rows = []
-        self.tracks = {}
         self.used = {name: 0 for name in self.devices}
 
     def layer(self, spec):
@@ -88,7 +87,7 @@ class Drawing:
         self.place("via_stack", {"b_layer": bottom, "t_layer": top,
                                  "vn_columns": 1, "vn_rows": 1}, x, y)
 
-    # Stub to a track; the mirror gate nets run on Metal4, above the other tracks
+    # Drop a stub onto its track; the mirror gate nets run on Metal4, above the rest
     def stub_via(self, net, x, y):
         if net not in QUIET_NETS:
             self.via("Metal1", "Metal2", x, y)
