@@ -1,9 +1,9 @@
 * OTA cell gm at code 14
 
-.param vdd=3.3 vbias=0.957 dut=1
+.param vdd=3.3 vbias=0.9569 dut=1
 
 * supply and bias
-* vbias is the bias source's own output at the corner, from its bias bench.
+* vbias is the bias source's own output at each corner, set by the configuration.
 vdd vdd 0 {vdd}
 vbias vbias_source 0 {vbias}
 rbias vbias_source vbias 10k
