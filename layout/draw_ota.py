@@ -347,13 +347,13 @@ def input_slot(drawing, segment, net):
     return pieces if net == "xp" else pieces[::-1]
 
 
-def input_row(drawing, segments):
+def input_row(drawing, segments, start):
     pieces = []
-    net = "xp"
+    net = start
     for segment in segments:
         pieces += input_slot(drawing, segment, net)
         net = "xn" if net == "xp" else "xp"
-    return drawing.chain("xp", pieces)
+    return drawing.chain(start, pieces)
 
 
 def plan_ota(drawing):
@@ -373,11 +373,11 @@ def plan_ota(drawing):
                                        ("MTb02", 1), ("MTb01", 1)], dummies=False),
                  drawing.chain("xp", [("MPb0", 1), ("MNb0", 1)], dummies=False)])
 
-    # common-centroid input array, P and N fingers alternating
-    drawing.row([input_row(drawing, ["base", "base", "base", "b4", "base", "base"])])
-    drawing.row([input_row(drawing, ["base", "b4", "b3", "b2", "base"])])
-    drawing.row([input_row(drawing, ["base", "b1", "b3", "b4", "base"])])
-    drawing.row([input_row(drawing, ["base", "base", "b4", "base", "base", "base"])])
+    # common-centroid input array, ABBA rows over BAAB rows
+    drawing.row([input_row(drawing, ["base", "base", "base", "b4", "base", "base"], "xp")])
+    drawing.row([input_row(drawing, ["base", "b4", "b3", "b2", "base"], "xn")])
+    drawing.row([input_row(drawing, ["base", "b1", "b3", "b4", "base"], "xp")])
+    drawing.row([input_row(drawing, ["base", "base", "b4", "base", "base", "base"], "xn")])
 
     # PMOS cascode bias stacks
     drawing.row([drawing.chain("vcp", [(f"MBP{k}", 1) for k in range(1, 5)] + [(f"MBC{k}", 1) for k in range(4, 0, -1)], dummies=False)])
@@ -412,10 +412,10 @@ def plan_ota_negative(drawing):
         drawing.row([drawing.chain(f"tail_{segment}", [(f"{name}{k}", 1) for k in range(1, count + 1)]
                                    + [(f"{name}{k}", 1) for k in range(count, 0, -1)])])
 
-    # common-centroid input array, P and N fingers alternating
-    drawing.row([input_row(drawing, ["base", "base", "b4", "base", "b0", "base"])])
-    drawing.row([input_row(drawing, ["base", "b4", "b3", "base", "b2", "base", "b3", "b4", "base"])])
-    drawing.row([input_row(drawing, ["base", "b1", "base", "b4", "base", "base", "base", "base"])])
+    # common-centroid input array, ABBA rows over BAAB rows
+    drawing.row([input_row(drawing, ["base", "base", "b4", "base", "b0", "base"], "xp")])
+    drawing.row([input_row(drawing, ["base", "b4", "b3", "base", "b2", "base", "b3", "b4", "base"], "xn")])
+    drawing.row([input_row(drawing, ["base", "b1", "base", "b4", "base", "base", "base", "base"], "xp")])
 
     # PMOS loads and cascode bias
     ng = {name: drawing.devices[name]["ng"] for name in ("M1a", "M2a", "M3a", "M4a", "M1b", "M2b", "M3b", "M4b")}
