@@ -1,0 +1,39 @@
+* Follower current and gain into its output load
+
+.include build/netlist/bias_source.spice
+.include build/netlist/start_delay.spice
+
+* supply, bias and enable
+VDD vdd 0 {vdd}
+VEN en_drive 0 {vdd}
+REN en_drive en 10k
+VENB enb_drive 0 0
+RENB enb_drive enb 10k
+XDELAY vdd 0 en ready readyb release releaseb start_delay
+XBIAS vdd 0 en enb readyb vbias vcm vstart bias_source
+
+* input at vcm as a gm-C node sits, through a bench copy so that vcm carries no load
+ECM cm 0 vcm 0 1
+VIN in cm dc 0 ac 1
+VFOLLOW vdd vdd_follower 0
+XFOLLOW vdd_follower 0 vbias in out follower
+COUT out 0 2p
+
+.control
+set num_threads=1
+save i(vfollow) v(out) v(in) v(vbias)
+op
+if v(vbias) < 0.5
+  echo "error: vbias did not start"
+end
+let idd_ua = i(vfollow) * 1e6
+let shift_mv = (v(in) - v(out)) * 1e3
+print idd_ua
+print shift_mv
+
+* gain at 1 MHz into 2 pF
+ac lin 1 1meg 1meg
+let gain_db = db(mag(v(out)))
+print gain_db
+.endc
+.end
