@@ -15,23 +15,34 @@ XBIAS vdd_source 0 en enb readyb vbias vcm vstart bias_source
 .control
 set num_threads=1
 save i(vsource) v(vbias) v(vcm) v(vstart) v(readyb)
+set ok = 1
 op
 if v(readyb) > 0.5
   echo "error: ready did not rise"
+  set ok = 0
 end
 if v(vbias) < 0.5
   echo "error: vbias did not start"
+  set ok = 0
 end
-let idd_ua = i(vsource) * 1e6
-let vbias_v = v(vbias)
-let vcm_v = v(vcm)
-print idd_ua
-print vbias_v
-print vcm_v
+let idd = i(vsource) * 1e6
+let vbias_op = v(vbias)
+let vcm_op = v(vcm)
+set idd_value = "$&idd"
+set vbias_value = "$&vbias_op"
+set vcm_value = "$&vcm_op"
 
 * vbias from 3.0 to 3.6 V
 dc VDD 3.0 3.6 0.6
-let vbias_supply_mv = abs(v(vbias)[1] - v(vbias)[0]) * 1e3
-print vbias_supply_mv
+let supply_move = abs(v(vbias)[1] - v(vbias)[0]) * 1e3
+
+* report only a started core
+if $ok = 1
+  let idd_ua = $idd_value
+  let vbias_v = $vbias_value
+  let vcm_v = $vcm_value
+  let vbias_supply_mv = supply_move
+  print idd_ua vbias_v vcm_v vbias_supply_mv
+end
 .endc
 .end

@@ -22,18 +22,27 @@ COUT out 0 2p
 .control
 set num_threads=1
 save i(vfollow) v(out) v(in) v(vbias)
+set ok = 1
 op
 if v(vbias) < 0.5
   echo "error: vbias did not start"
+  set ok = 0
 end
-let idd_ua = i(vfollow) * 1e6
-let shift_mv = (v(in) - v(out)) * 1e3
-print idd_ua
-print shift_mv
+let idd = i(vfollow) * 1e6
+let shift = (v(in) - v(out)) * 1e3
+set idd_value = "$&idd"
+set shift_value = "$&shift"
 
 * gain at 1 MHz into 2 pF
 ac lin 1 1meg 1meg
-let gain_db = db(mag(v(out)))
-print gain_db
+let gain = db(mag(v(out)))
+
+* report only with the bias running
+if $ok = 1
+  let idd_ua = $idd_value
+  let shift_mv = $shift_value
+  let gain_db = gain
+  print idd_ua shift_mv gain_db
+end
 .endc
 .end

@@ -18,8 +18,8 @@ let cap_pf = imag(admittance) / (2 * pi * 1e6) * 1e12
 let res_ohm = real(1 / admittance)
 if cap_pf < 0.1
   echo "error: no capacitance seen at top"
+else
+  print cap_pf res_ohm
 end
-print cap_pf
-print res_ohm
 .endc
 .end
