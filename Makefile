@@ -8,13 +8,15 @@ PYTHON ?= python3
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DRAWN := ota ota_damping ota_negative follower integrator_cap bias_source
+LVS_NETLISTS := $(DRAWN:%=build/lvs/%.spice)
 
-.PHONY: all netlists logic layout run check test test-logic flow clean mismatch-300 check-two-cores
+.PHONY: all netlists logic layout layout-check run check test test-logic flow clean mismatch-300 check-two-cores
 
 all: netlists logic
 
-# Netlist leaf cells
-netlists: $(NETLISTS)
+# Netlist leaf cells, for simulation and for LVS
+netlists: $(NETLISTS) $(LVS_NETLISTS)
 
 # xschem comments out the top .subckt lines, so restore them for plain .include use.
 build/netlist/%.spice: cells/%.sch
@@ -22,11 +24,18 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' build/xschem/$*.spice > $@
 
+# The LVS netlist leaves out the estimated wire loads, which carry lvs_ignore=open.
+build/lvs/%.spice: cells/%.sch
+	@mkdir -p build/xschem_lvs build/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_ignore 1' -o build/xschem_lvs -N $*.spice $<
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' build/xschem_lvs/$*.spice > $@
+	! grep -q cparasitic $@
+
 # Layout of the drawn cells into build/gds, each script run alone with a TMPDIR of its own
 # because the kit's PCell library is registered by every process that imports it.
 LAYOUT_SCRIPTS := $(sort $(wildcard layout/draw_*.py))
-layout:
-	@mkdir -p build/gds
+layout: netlists
+	@rm -rf build/gds && mkdir -p build/gds
 	@for script in $(LAYOUT_SCRIPTS); do \
 	  echo "== $$script"; \
 	  scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON) $$script build/gds || exit 1; \
@@ -65,8 +74,12 @@ run: all
 test: test-logic
 	$(PYTHON) -m pytest -q tests
 
+# The project's own latch-up and wide-metal spacing check of the drawn cells
+layout-check: layout
+	$(PYTHON) layout/rules_check.py build/gds/*.gds
+
 # Tests, then the sign-off of every configuration
-check: all test
+check: all layout-check test
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

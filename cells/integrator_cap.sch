@@ -18,8 +18,8 @@ N 200 300 200 330 {lab=plate}
 N 400 300 400 330 {lab=plate}
 C {sg13g2_pr/cap_cmim.sym} 200 360 0 0 {name=C1 model=cap_cmim w=54.5e-6 l=54.5e-6 m=1 spiceprefix=X}
 T {4.46 pF at 1.5 fF/um2 plus 40 aF/um edge, typical; sized so that code 14 runs near 1.00 MHz at tt with a base of 14 units} 240 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 360 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-T {wire load} 440 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 360 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+T {wire load, not in the LVS netlist} 440 400 0 0 0.2 0.2 {}
 N 200 390 200 460 {lab=bot}
 N 400 390 400 460 {lab=bot}
 N 200 460 400 460 {lab=bot}

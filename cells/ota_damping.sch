@@ -466,87 +466,87 @@ same density as the ota} 4560 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 4520 -200 0 1 {name=l84 lab=vss}
 N 4520 -170 4520 500 {lab=vss}
 
-T {Estimated wire loads} 300 580 0 0 0.3 0.3 {}
+T {Estimated wire loads, left out of the LVS netlist (lvs_ignore)} 300 580 0 0 0.3 0.3 {}
 N 300 500 300 930 {lab=vss}
 N 300 730 2680 730 {lab=vss}
 N 300 930 2680 930 {lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 700 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 700 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 400 670 0 0 {name=l85 lab=tail_base}
-C {sg13g2_pr/cap_cpara.sym} 520 700 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 520 700 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 520 670 0 0 {name=l86 lab=tail_b4}
-C {sg13g2_pr/cap_cpara.sym} 640 700 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 640 700 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 640 670 0 0 {name=l87 lab=gb4}
-C {sg13g2_pr/cap_cpara.sym} 760 700 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 760 700 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 760 670 0 0 {name=l88 lab=tail_b3}
-C {sg13g2_pr/cap_cpara.sym} 880 700 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 880 700 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 880 670 0 0 {name=l89 lab=gb3}
-C {sg13g2_pr/cap_cpara.sym} 1000 700 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 700 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1000 670 0 0 {name=l90 lab=tail_b2}
-C {sg13g2_pr/cap_cpara.sym} 1120 700 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1120 700 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1120 670 0 0 {name=l91 lab=gb2}
-C {sg13g2_pr/cap_cpara.sym} 1240 700 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1240 700 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1240 670 0 0 {name=l92 lab=tail_b1}
-C {sg13g2_pr/cap_cpara.sym} 1360 700 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1360 700 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1360 670 0 0 {name=l93 lab=pp_b1_1}
-C {sg13g2_pr/cap_cpara.sym} 1480 700 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1480 700 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1480 670 0 0 {name=l94 lab=pn_b1_1}
-C {sg13g2_pr/cap_cpara.sym} 1600 700 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 700 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1600 670 0 0 {name=l95 lab=tt_b1_1}
-C {sg13g2_pr/cap_cpara.sym} 1720 700 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1720 700 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1720 670 0 0 {name=l96 lab=gb1}
-C {sg13g2_pr/cap_cpara.sym} 1840 700 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1840 700 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1840 670 0 0 {name=l97 lab=tail_b0}
-C {sg13g2_pr/cap_cpara.sym} 1960 700 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1960 700 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1960 670 0 0 {name=l98 lab=tt_b0_1}
-C {sg13g2_pr/cap_cpara.sym} 2080 700 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2080 700 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2080 670 0 0 {name=l99 lab=tt_b0_2}
-C {sg13g2_pr/cap_cpara.sym} 2200 700 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2200 700 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2200 670 0 0 {name=l100 lab=tt_b0_3}
-C {sg13g2_pr/cap_cpara.sym} 2320 700 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2320 700 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2320 670 0 0 {name=l101 lab=gb0}
-C {sg13g2_pr/cap_cpara.sym} 2440 700 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2440 700 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2440 670 0 0 {name=l102 lab=xp}
-C {sg13g2_pr/cap_cpara.sym} 2560 700 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2560 700 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2560 670 0 0 {name=l103 lab=ip1}
-C {sg13g2_pr/cap_cpara.sym} 2680 700 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2680 700 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2680 670 0 0 {name=l104 lab=op1}
-C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=C21 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=C21 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 400 870 0 0 {name=l105 lab=xn}
-C {sg13g2_pr/cap_cpara.sym} 520 900 0 0 {name=C22 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 520 900 0 0 {name=C22 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 520 870 0 0 {name=l106 lab=in1}
-C {sg13g2_pr/cap_cpara.sym} 640 900 0 0 {name=C23 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 640 900 0 0 {name=C23 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 640 870 0 0 {name=l107 lab=on1}
-C {sg13g2_pr/cap_cpara.sym} 760 900 0 0 {name=C24 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 760 900 0 0 {name=C24 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 760 870 0 0 {name=l108 lab=yn}
-C {sg13g2_pr/cap_cpara.sym} 880 900 0 0 {name=C25 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 880 900 0 0 {name=C25 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 880 870 0 0 {name=l109 lab=nd1}
-C {sg13g2_pr/cap_cpara.sym} 1000 900 0 0 {name=C26 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 900 0 0 {name=C26 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1000 870 0 0 {name=l110 lab=no1}
-C {sg13g2_pr/cap_cpara.sym} 1120 900 0 0 {name=C27 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1120 900 0 0 {name=C27 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1120 870 0 0 {name=l111 lab=bs_1}
-C {sg13g2_pr/cap_cpara.sym} 1240 900 0 0 {name=C28 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1240 900 0 0 {name=C28 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1240 870 0 0 {name=l112 lab=bp_1}
-C {sg13g2_pr/cap_cpara.sym} 1360 900 0 0 {name=C29 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1360 900 0 0 {name=C29 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1360 870 0 0 {name=l113 lab=bp_2}
-C {sg13g2_pr/cap_cpara.sym} 1480 900 0 0 {name=C30 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1480 900 0 0 {name=C30 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1480 870 0 0 {name=l114 lab=bp_3}
-C {sg13g2_pr/cap_cpara.sym} 1600 900 0 0 {name=C31 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 900 0 0 {name=C31 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1600 870 0 0 {name=l115 lab=bc_1}
-C {sg13g2_pr/cap_cpara.sym} 1720 900 0 0 {name=C32 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1720 900 0 0 {name=C32 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1720 870 0 0 {name=l116 lab=bc_2}
-C {sg13g2_pr/cap_cpara.sym} 1840 900 0 0 {name=C33 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1840 900 0 0 {name=C33 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1840 870 0 0 {name=l117 lab=bc_3}
-C {sg13g2_pr/cap_cpara.sym} 1960 900 0 0 {name=C34 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1960 900 0 0 {name=C34 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1960 870 0 0 {name=l118 lab=bn_1}
-C {sg13g2_pr/cap_cpara.sym} 2080 900 0 0 {name=C35 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2080 900 0 0 {name=C35 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2080 870 0 0 {name=l119 lab=bn_2}
-C {sg13g2_pr/cap_cpara.sym} 2200 900 0 0 {name=C36 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2200 900 0 0 {name=C36 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2200 870 0 0 {name=l120 lab=bn_3}
-C {sg13g2_pr/cap_cpara.sym} 2320 900 0 0 {name=C37 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2320 900 0 0 {name=C37 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2320 870 0 0 {name=l121 lab=bn_4}
-C {sg13g2_pr/cap_cpara.sym} 2440 900 0 0 {name=C38 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2440 900 0 0 {name=C38 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2440 870 0 0 {name=l122 lab=bn_5}
-C {sg13g2_pr/cap_cpara.sym} 2560 900 0 0 {name=C39 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2560 900 0 0 {name=C39 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2560 870 0 0 {name=l123 lab=vcp}
-C {sg13g2_pr/cap_cpara.sym} 2680 900 0 0 {name=C40 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2680 900 0 0 {name=C40 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2680 870 0 0 {name=l124 lab=vcn}

@@ -600,140 +600,140 @@ T {mirror, 7:4 to the output} 4560 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 4520 -200 0 1 {name=l110 lab=vss}
 N 4520 -170 4520 1800 {lab=vss}
 
-T {Estimated wire loads} 300 1880 0 0 0.3 0.3 {}
+T {Estimated wire loads, left out of the LVS netlist (lvs_ignore)} 300 1880 0 0 0.3 0.3 {}
 N 300 1800 300 2430 {lab=vss}
 N 300 2030 2920 2030 {lab=vss}
 N 300 2230 2920 2230 {lab=vss}
 N 300 2430 2920 2430 {lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 2000 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 2000 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 400 1970 0 0 {name=l111 lab=tail_base}
-C {sg13g2_pr/cap_cpara.sym} 520 2000 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 520 2000 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 520 1970 0 0 {name=l112 lab=tt_base_1}
-C {sg13g2_pr/cap_cpara.sym} 640 2000 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 640 2000 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 640 1970 0 0 {name=l113 lab=tt_base_2}
-C {sg13g2_pr/cap_cpara.sym} 760 2000 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 760 2000 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 760 1970 0 0 {name=l114 lab=tt_base_3}
-C {sg13g2_pr/cap_cpara.sym} 880 2000 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 880 2000 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 880 1970 0 0 {name=l115 lab=tail_b4}
-C {sg13g2_pr/cap_cpara.sym} 1000 2000 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 2000 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1000 1970 0 0 {name=l116 lab=tt_b4_1}
-C {sg13g2_pr/cap_cpara.sym} 1120 2000 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1120 2000 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1120 1970 0 0 {name=l117 lab=tt_b4_2}
-C {sg13g2_pr/cap_cpara.sym} 1240 2000 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1240 2000 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1240 1970 0 0 {name=l118 lab=tt_b4_3}
-C {sg13g2_pr/cap_cpara.sym} 1360 2000 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1360 2000 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1360 1970 0 0 {name=l119 lab=gb4}
-C {sg13g2_pr/cap_cpara.sym} 1480 2000 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1480 2000 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1480 1970 0 0 {name=l120 lab=tail_b3}
-C {sg13g2_pr/cap_cpara.sym} 1600 2000 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 2000 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1600 1970 0 0 {name=l121 lab=tt_b3_1}
-C {sg13g2_pr/cap_cpara.sym} 1720 2000 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1720 2000 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1720 1970 0 0 {name=l122 lab=tt_b3_2}
-C {sg13g2_pr/cap_cpara.sym} 1840 2000 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1840 2000 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1840 1970 0 0 {name=l123 lab=tt_b3_3}
-C {sg13g2_pr/cap_cpara.sym} 1960 2000 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1960 2000 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1960 1970 0 0 {name=l124 lab=gb3}
-C {sg13g2_pr/cap_cpara.sym} 2080 2000 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2080 2000 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2080 1970 0 0 {name=l125 lab=tail_b2}
-C {sg13g2_pr/cap_cpara.sym} 2200 2000 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2200 2000 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2200 1970 0 0 {name=l126 lab=tt_b2_1}
-C {sg13g2_pr/cap_cpara.sym} 2320 2000 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2320 2000 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2320 1970 0 0 {name=l127 lab=tt_b2_2}
-C {sg13g2_pr/cap_cpara.sym} 2440 2000 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2440 2000 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2440 1970 0 0 {name=l128 lab=tt_b2_3}
-C {sg13g2_pr/cap_cpara.sym} 2560 2000 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2560 2000 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2560 1970 0 0 {name=l129 lab=gb2}
-C {sg13g2_pr/cap_cpara.sym} 2680 2000 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2680 2000 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2680 1970 0 0 {name=l130 lab=tail_b1}
-C {sg13g2_pr/cap_cpara.sym} 2800 2000 0 0 {name=C21 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2800 2000 0 0 {name=C21 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2800 1970 0 0 {name=l131 lab=pp_b1_1}
-C {sg13g2_pr/cap_cpara.sym} 2920 2000 0 0 {name=C22 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2920 2000 0 0 {name=C22 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2920 1970 0 0 {name=l132 lab=pn_b1_1}
-C {sg13g2_pr/cap_cpara.sym} 400 2200 0 0 {name=C23 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 2200 0 0 {name=C23 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 400 2170 0 0 {name=l133 lab=tt_b1_1}
-C {sg13g2_pr/cap_cpara.sym} 520 2200 0 0 {name=C24 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 520 2200 0 0 {name=C24 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 520 2170 0 0 {name=l134 lab=tt_b1_2}
-C {sg13g2_pr/cap_cpara.sym} 640 2200 0 0 {name=C25 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 640 2200 0 0 {name=C25 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 640 2170 0 0 {name=l135 lab=tt_b1_3}
-C {sg13g2_pr/cap_cpara.sym} 760 2200 0 0 {name=C26 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 760 2200 0 0 {name=C26 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 760 2170 0 0 {name=l136 lab=tt_b1_4}
-C {sg13g2_pr/cap_cpara.sym} 880 2200 0 0 {name=C27 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 880 2200 0 0 {name=C27 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 880 2170 0 0 {name=l137 lab=tt_b1_5}
-C {sg13g2_pr/cap_cpara.sym} 1000 2200 0 0 {name=C28 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 2200 0 0 {name=C28 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1000 2170 0 0 {name=l138 lab=tt_b1_6}
-C {sg13g2_pr/cap_cpara.sym} 1120 2200 0 0 {name=C29 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1120 2200 0 0 {name=C29 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1120 2170 0 0 {name=l139 lab=tt_b1_7}
-C {sg13g2_pr/cap_cpara.sym} 1240 2200 0 0 {name=C30 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1240 2200 0 0 {name=C30 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1240 2170 0 0 {name=l140 lab=gb1}
-C {sg13g2_pr/cap_cpara.sym} 1360 2200 0 0 {name=C31 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1360 2200 0 0 {name=C31 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1360 2170 0 0 {name=l141 lab=tail_b0}
-C {sg13g2_pr/cap_cpara.sym} 1480 2200 0 0 {name=C32 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1480 2200 0 0 {name=C32 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1480 2170 0 0 {name=l142 lab=pp_b0_1}
-C {sg13g2_pr/cap_cpara.sym} 1600 2200 0 0 {name=C33 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 2200 0 0 {name=C33 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1600 2170 0 0 {name=l143 lab=pp_b0_2}
-C {sg13g2_pr/cap_cpara.sym} 1720 2200 0 0 {name=C34 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1720 2200 0 0 {name=C34 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1720 2170 0 0 {name=l144 lab=pp_b0_3}
-C {sg13g2_pr/cap_cpara.sym} 1840 2200 0 0 {name=C35 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1840 2200 0 0 {name=C35 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1840 2170 0 0 {name=l145 lab=pn_b0_1}
-C {sg13g2_pr/cap_cpara.sym} 1960 2200 0 0 {name=C36 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1960 2200 0 0 {name=C36 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1960 2170 0 0 {name=l146 lab=pn_b0_2}
-C {sg13g2_pr/cap_cpara.sym} 2080 2200 0 0 {name=C37 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2080 2200 0 0 {name=C37 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2080 2170 0 0 {name=l147 lab=pn_b0_3}
-C {sg13g2_pr/cap_cpara.sym} 2200 2200 0 0 {name=C38 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2200 2200 0 0 {name=C38 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2200 2170 0 0 {name=l148 lab=tt_b0_1}
-C {sg13g2_pr/cap_cpara.sym} 2320 2200 0 0 {name=C39 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2320 2200 0 0 {name=C39 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2320 2170 0 0 {name=l149 lab=tt_b0_2}
-C {sg13g2_pr/cap_cpara.sym} 2440 2200 0 0 {name=C40 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2440 2200 0 0 {name=C40 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2440 2170 0 0 {name=l150 lab=tt_b0_3}
-C {sg13g2_pr/cap_cpara.sym} 2560 2200 0 0 {name=C41 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2560 2200 0 0 {name=C41 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2560 2170 0 0 {name=l151 lab=tt_b0_4}
-C {sg13g2_pr/cap_cpara.sym} 2680 2200 0 0 {name=C42 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2680 2200 0 0 {name=C42 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2680 2170 0 0 {name=l152 lab=tt_b0_5}
-C {sg13g2_pr/cap_cpara.sym} 2800 2200 0 0 {name=C43 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2800 2200 0 0 {name=C43 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2800 2170 0 0 {name=l153 lab=tt_b0_6}
-C {sg13g2_pr/cap_cpara.sym} 2920 2200 0 0 {name=C44 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2920 2200 0 0 {name=C44 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2920 2170 0 0 {name=l154 lab=tt_b0_7}
-C {sg13g2_pr/cap_cpara.sym} 400 2400 0 0 {name=C45 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 2400 0 0 {name=C45 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 400 2370 0 0 {name=l155 lab=tt_b0_8}
-C {sg13g2_pr/cap_cpara.sym} 520 2400 0 0 {name=C46 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 520 2400 0 0 {name=C46 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 520 2370 0 0 {name=l156 lab=tt_b0_9}
-C {sg13g2_pr/cap_cpara.sym} 640 2400 0 0 {name=C47 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 640 2400 0 0 {name=C47 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 640 2370 0 0 {name=l157 lab=tt_b0_10}
-C {sg13g2_pr/cap_cpara.sym} 760 2400 0 0 {name=C48 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 760 2400 0 0 {name=C48 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 760 2370 0 0 {name=l158 lab=tt_b0_11}
-C {sg13g2_pr/cap_cpara.sym} 880 2400 0 0 {name=C49 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 880 2400 0 0 {name=C49 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 880 2370 0 0 {name=l159 lab=tt_b0_12}
-C {sg13g2_pr/cap_cpara.sym} 1000 2400 0 0 {name=C50 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 2400 0 0 {name=C50 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1000 2370 0 0 {name=l160 lab=tt_b0_13}
-C {sg13g2_pr/cap_cpara.sym} 1120 2400 0 0 {name=C51 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1120 2400 0 0 {name=C51 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1120 2370 0 0 {name=l161 lab=tt_b0_14}
-C {sg13g2_pr/cap_cpara.sym} 1240 2400 0 0 {name=C52 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1240 2400 0 0 {name=C52 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1240 2370 0 0 {name=l162 lab=tt_b0_15}
-C {sg13g2_pr/cap_cpara.sym} 1360 2400 0 0 {name=C53 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1360 2400 0 0 {name=C53 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1360 2370 0 0 {name=l163 lab=gb0}
-C {sg13g2_pr/cap_cpara.sym} 1480 2400 0 0 {name=C54 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1480 2400 0 0 {name=C54 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1480 2370 0 0 {name=l164 lab=xp}
-C {sg13g2_pr/cap_cpara.sym} 1600 2400 0 0 {name=C55 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 2400 0 0 {name=C55 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1600 2370 0 0 {name=l165 lab=ip1}
-C {sg13g2_pr/cap_cpara.sym} 1720 2400 0 0 {name=C56 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1720 2400 0 0 {name=C56 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1720 2370 0 0 {name=l166 lab=op1}
-C {sg13g2_pr/cap_cpara.sym} 1840 2400 0 0 {name=C57 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1840 2400 0 0 {name=C57 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1840 2370 0 0 {name=l167 lab=xn}
-C {sg13g2_pr/cap_cpara.sym} 1960 2400 0 0 {name=C58 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1960 2400 0 0 {name=C58 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 1960 2370 0 0 {name=l168 lab=in1}
-C {sg13g2_pr/cap_cpara.sym} 2080 2400 0 0 {name=C59 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2080 2400 0 0 {name=C59 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2080 2370 0 0 {name=l169 lab=on1}
-C {sg13g2_pr/cap_cpara.sym} 2200 2400 0 0 {name=C60 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2200 2400 0 0 {name=C60 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2200 2370 0 0 {name=l170 lab=yn}
-C {sg13g2_pr/cap_cpara.sym} 2320 2400 0 0 {name=C61 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2320 2400 0 0 {name=C61 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2320 2370 0 0 {name=l171 lab=nd1}
-C {sg13g2_pr/cap_cpara.sym} 2440 2400 0 0 {name=C62 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2440 2400 0 0 {name=C62 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2440 2370 0 0 {name=l172 lab=no1}
-C {sg13g2_pr/cap_cpara.sym} 2560 2400 0 0 {name=C63 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2560 2400 0 0 {name=C63 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2560 2370 0 0 {name=l173 lab=bs_1}
-C {sg13g2_pr/cap_cpara.sym} 2680 2400 0 0 {name=C64 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2680 2400 0 0 {name=C64 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2680 2370 0 0 {name=l174 lab=bn_1}
-C {sg13g2_pr/cap_cpara.sym} 2800 2400 0 0 {name=C65 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2800 2400 0 0 {name=C65 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2800 2370 0 0 {name=l175 lab=vcp}
-C {sg13g2_pr/cap_cpara.sym} 2920 2400 0 0 {name=C66 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2920 2400 0 0 {name=C66 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
 C {devices/lab_pin.sym} 2920 2370 0 0 {name=l176 lab=vcn}
