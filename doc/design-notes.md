@@ -145,3 +145,33 @@ Ten samples of the pair bench in the CI run gave track_pct from 0.43 to 4.25% (m
 ## Supply sensitivity of the oscillator
 
 The drift bench moved the oscillator 2.08% from 3.0 to 3.6 V at tt (run build/drift_p_tt), over the architecture's 2%. Scratch operating points of one ota at code 14 split the cause. Its gm rose 2.00% from 3.0 to 3.6 V with vbias at the bias bench's values for those supplies (0.95631 and 0.95745 V) and the inputs and output on vdd/2. Holding vbias at one value left 1.64% of it, so the 1.14 mV that vbias moves is worth only 0.36%. With vbias held, raising vdd from 3.0 to 3.6 V with the inputs held at 1.5 V gave +0.64%, and raising the inputs and output from 1.5 to 1.8 V at a fixed vdd gave +0.64 to 0.83%. The OTA's own supply and common-mode sensitivity, the tails' and mirrors' output conductance, sets the figure, not the bias source. This is not repaired yet.
+
+## Drawn cells
+
+ota, ota_damping, ota_negative, follower, integrator_cap and bias_source are drawn by short KLayout scripts under layout/ and judged each in a configuration of its own, with zero DRC errors, an LVS match and one row on the extracted cell at tt, ss_cold and ff_hot. The IP's own benches still simulate the schematics. Failures met on the way:
+- Every drawn schematic still held its estimated wire loads (cparasitic), which LVS refuses as ideal elements. They now carry lvs_ignore=open, and `make netlists` writes a second netlist of each drawn cell without them (build/lvs), against which LVS runs. The schematic netlist keeps them for the IP's benches until those read the extracted cells.
+- The first OTA layout ended each input row with a dummy that shared its diffusion with xp or xn, its gate tied to the same net so that LVS would drop it. Seven such dummies on xp and one on xn, with plain Metal2 tracks and trunks at the far edge, gave xp and xn 96 and 114 fF, and the ota's gm lagged 5.73 degrees at 1 MHz at tt against 1.34 degrees on the schematic (ota_cell bench, extracted). Moving xp, xn and yn to spaced Metal4 tracks gave 4.22 degrees, end dummies on their own diffusion with every terminal on a supply 2.76 degrees, and the NMOS mirror above the PMOS loads with the mirror-gate trunks beside their rows 2.67 degrees. Without the Metal4 spacing it was 3.14 degrees, so the spacing stays.
+- Dummies with only source and drain on one net and the gate on vss were kept by LVS as devices (55 NMOS against 46). Only a dummy with all three terminals on one net is dropped.
+- In the first track order of bias_source, readyb ran beside vx and d1 beside pc, with 8.6 and 7.9 fF of coupling in the extraction. The vdd track now separates the core nodes from the enable and ready lines, and those couplings are 0.18 and 0.08 fF.
+- Reordering that channel shorted the ports enb and vcm through two Metal1 gate stubs at the same x, which DRC passes because both shapes lie on one layer. The drawing script now stops when two stubs of different nets would meet.
+- R6, the 655 um rppd of the bias feed, is drawn as 20 segments of 32.75 um. Each segment adds its own end resistance, 335.4 against 332.8 kOhm at tt (scratch run of the kit's rppd model), so the extracted bias source draws 12.10 against 12.19 uA and vbias sits 2.5 mV lower (0.9544 against 0.9569 V).
+- The first bias_source drawing failed M2.d on small Metal2 pads of via stacks and on a one-via track, and TM1.b and MIM.e where a TopMetal1 strap stopped level with a MIM edge. The stacks got 0.4 by 0.4 um Metal2 patches, every track is at least 1.2 um long, and the strap overlaps the capacitor's top plate.
+
+The extracted OTAs lag more than the schematics: 2.67, 2.62 and 3.53 degrees at 1 MHz at tt for ota, ota_damping and ota_negative, against 1.34, 1.32 and 1.94 degrees (ota_cell bench). In ota, xp and xn carry about 38 fF each, worth about 0.9 degrees each. The 810 Ohm lead of integrator_cap was sized for the schematic's lag, so the filter's Q and the tracking will move once the IP's benches read the extracted cells; the lead must be sized again then.
+
+## Crossings
+
+Each block's shortest bench ran once at six crossings of the ranges, outside CI, from a configuration that adds those corners to the IP's (benches/crossings.toml, schematic): ss, -20 C, 3.6 V; ff, 85 C, 3.0 V; ss transistors with bcs passives and ff transistors with wcs passives at 27 C and 3.3 V; sf and fs at -20 C, 3.6 V and a 1.08 V logic supply. Step, trim, bias and pair ran at each, and the level shifter bench at sf and fs.
+
+| Crossing | Step ringing | Trim reach, code 0 to 31 | Bias | Pair tracking, Q |
+|---|---|---|---|---|
+| ss, -20 C, 3.6 V | 0.018% | 0.682 to 1.051 MHz | every row met | 1.69%, 3.01 |
+| ff, 85 C, 3.0 V | 0.0011% | 0.950 to 1.456 MHz | every row met after the shunt repair above | 2.43%, 3.16 |
+| ss, bcs passives | 0.0004% | 1.012 to 1.552 MHz, code 0 misses | M12 45.5 mV below its ZTC point, misses | 2.75%, 3.12 |
+| ff, wcs passives | 0.020% | 0.675 to 1.039 MHz | every row met | 1.13%, 3.03 |
+| sf, -20 C, 3.6 V, 1.08 V logic | 0.0030% | 0.826 to 1.270 MHz | every row met | no value, the .ac's operating point failed |
+| fs, -20 C, 3.6 V, 1.08 V logic | 0.0031% | 0.822 to 1.263 MHz | every row met | 1.99%, 3.06 |
+
+The level shifter switched within 6.6 and 6.7 ns at sf and fs. The largest trim step was 1.76 to 1.80% everywhere.
+
+Slow transistors with low-resistance passives is the one crossing where the IP misses. The feed of the bias source is a Vgs over rppd, and there both its factors raise it: vbias rises to 1.057 V, one ota's gm to 1.117 times tt, and with the cap_cmim 10% low the filter runs at 1.257 MHz at code 14, so code 0 reaches only 1.012 MHz (run build/cross_trim_ss_passives_bcs). Five bits with steps under 2% span at most a ratio of about 1.57 between code 0 and code 31, while covering the two passive crossings at 0.975 and 1.025 MHz needs 1.574 from the figures above, so a wider code alone does not repair it. The feed must follow the transistors more than the resistor. This is not repaired yet, and the crossing stands in the pending list.
