@@ -174,4 +174,4 @@ Each block's shortest bench ran once at six crossings of the ranges, outside CI,
 
 The level shifter switched within 6.6 and 6.7 ns at sf and fs. The largest trim step was 1.76 to 1.80% everywhere.
 
-Slow transistors with low-resistance passives is the one crossing where the IP misses. The feed of the bias source is a Vgs over rppd, and there both its factors raise it: vbias rises to 1.057 V, one ota's gm to 1.117 times tt, and with the cap_cmim 10% low the filter runs at 1.257 MHz at code 14, so code 0 reaches only 1.012 MHz (run build/cross_trim_ss_passives_bcs). Five bits with steps under 2% span at most a ratio of about 1.57 between code 0 and code 31, while covering the two passive crossings at 0.975 and 1.025 MHz needs 1.574 from the figures above, so a wider code alone does not repair it. The feed must follow the transistors more than the resistor. This is not repaired yet, and the crossing stands in the pending list.
+Slow transistors with low-resistance passives is the one crossing where the IP misses. The feed of the bias source is a Vgs over rppd, and there both its factors raise it: vbias rises to 1.057 V, one ota's gm to 1.117 times tt, and with the cap_cmim 10% low the filter runs at 1.257 MHz at code 14, so code 0 reaches only 1.012 MHz (run build/cross_trim_ss_passives_bcs). Covering both passive crossings at 0.975 and 1.025 MHz needs a ratio of 1.574 between code 31 and code 0 from the figures above, against 1.554 for the base of 56 steps. A base of 50 steps would give 1.62, but its step at code 0 would be the full 2% of the trim_step row, with no room for the segments' mismatch, so a wider code alone is no repair. The feed must follow the transistors more than the resistor. This is not repaired yet, and the crossing stands in the pending list.
