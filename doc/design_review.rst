@@ -39,7 +39,7 @@ First review
      - major
      - The untrimmed spread with 10% cap_cmim corners can pass the trim reach, because a tail gated by an absolute voltage moves 5 to 10% for each 10 mV that vbias misses the tail's Vth.
      - vx is made by two stacked diode-connected devices of the tails' own type, so vbias follows the tail Vth to first order; a spread budget by contributor.
-     - trim bench rows ``trim_reach_low`` and ``trim_reach_high`` at every corner (no figures at ff_hot yet); the crossings of passives against transistors (*later*)
+     - trim bench rows ``trim_reach_low`` and ``trim_reach_high`` at every corner; trim bench at the crossings of passives against transistors (benches/crossings.toml, schematic): ff with wcs passives reaches 0.675 to 1.039 MHz, but ss with bcs passives reaches only down to 1.012 MHz, a miss listed in ``signoff/pending``
    * - F6
      - major
      - A 10 mV vbias budget over 3.0 to 3.6 V moves the frequency by 2 to 10%.
@@ -49,17 +49,17 @@ First review
      - major
      - Mirror mismatch, with mirrors kept small for their poles, gives 0.8 to 1% sigma of gm a OTA, so ten samples within 4% have poor odds.
      - Tracking budget of 1.5% systematic and 0.5% sigma from mismatch.
-     - locked row ``tracking_mismatch`` (ten samples); a 300-sample run of the pair bench (*later*)
+     - locked row ``tracking_mismatch`` (ten samples); ``make mismatch-300`` runs 300 samples of the pair bench and writes the mean and sigma of track_pct with every miss (not run yet); a scratch split of one OTA's gm sigma (0.85%) in the design notes
    * - F8
      - major
      - The benches add up to 200 to 230 CPU-minutes with faults and builds, too close to the CI limit on a two-core machine.
      - A 180 CPU-minute ceiling; the system run ends 20 us after done; faults only on short benches.
-     - every bench prints ``cpu_s``; the CI table of the README; a two-core run (*later*)
+     - every bench prints ``cpu_s``; the CI table of the README; ``make check-two-cores`` runs the whole sign-off on cores 0 and 1 and records its wall time (not run yet)
    * - F9
      - minor
      - The level shifter is sized at ss_cold, but vdd 3.6 V with vdd_logic 1.08 V at -20 C, and the sf process, make its latch 1.2 to 1.6 times stronger.
      - Pull-downs sized for 2x margin at that crossing.
-     - level shifter run at sf, -20 C, vdd 3.6 V, vdd_logic 1.08 V, recorded in the design notes
+     - level shifter bench, rows ``level_shifter_delay`` and ``level_shifter_swing`` at every corner, and run at sf and fs, -20 C, vdd 3.6 V, vdd_logic 1.08 V (6.6 and 6.7 ns, schematic, crossing runs in the design notes)
 
 Second review
 -------------
