@@ -112,6 +112,29 @@ Leaf cells are xschem schematics in `cells/`, edited directly in xschem or as te
 
 vcm is the divider itself and must carry no DC load. The oscillator and the filter each take their own buffered copy, and the input bias resistor hangs on the filter's. An external coupling capacitor on vin much larger than 10 pF charges through that resistor for milliseconds after power-up, so such a capacitor must be precharged.
 
+## Layout
+
+Six cells are drawn, each by a short KLayout script under `layout/` that places the kit's PCells (`make layout` writes build/gds). Each has a configuration of its own in `signoff/`, which requires zero DRC errors, an LVS match against the cell's schematic without its estimated wire loads, and one row on the extracted cell at tt, ss_cold and ff_hot. `make check` also runs the project's own latch-up and wide-metal spacing check (`layout/rules_check.py`) on every drawn cell. The IP's own benches still simulate the schematics.
+
+| Cell | Size | Extracted wiring | Row, extracted, at tt / ss_cold / ff_hot |
+|---|---|---|---|
+| ota | 96.0 x 170.7 um | 769 fF | gm at code 14: 29.90 / 26.70 / 31.97 uS |
+| ota_damping | 96.0 x 170.7 um | 747 fF | gm at code 14: 9.97 / 8.90 / 10.66 uS |
+| ota_negative | 99.8 x 244.7 um | 1266 fF | gm at code 14: 11.96 / 10.71 / 12.74 uS |
+| integrator_cap | 62.1 x 55.7 um | 14 fF | capacitance at 1 MHz: 4.476 / 4.919 / 4.032 pF |
+| follower | 47.0 x 8.2 um | 15 fF | current: 2.37 / 1.75 / 3.07 uA |
+| bias_source | 149.9 x 82.6 um | 344 fF | current: 12.10 / 11.68 / 13.16 uA |
+
+The figures come from `signoff run signoff/CELL.toml` on each cell before the CI run. The OTAs' gm at 1 MHz lags 2.67 degrees extracted against 1.34 degrees on the schematic, which the filter's Q will show once the IP's benches read the extracted cells.
+
+![ota](doc/layout_ota.png) ![bias_source](doc/layout_bias_source.png) ![integrator_cap](doc/layout_integrator_cap.png)
+
+## Runs outside CI
+
+- `make mismatch-300` runs 300 mismatch samples of the pair bench at tt and writes the mean and sigma of track_pct, with every sample that missed or gave no value, to build/mismatch_300/spec/pair/summary.txt.
+- `make check-two-cores` runs `make check` on two cores and writes its wall time to build/two_cores.txt.
+- `signoff sim benches/crossings.toml BENCH --corner NAME --samples 0` runs a bench at a crossing of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, passives against transistors, and sf and fs cold at 3.6 V with a 1.08 V logic supply). The design notes record the last such runs.
+
 ## Enable sequence
 
 Raise en only once vdd and vdd_logic are within their ranges and clk_ref runs. The search waits 1024 reference cycles (64 us) for the first oscillator edge. A supply that ramps after en can delay that edge past the timeout, and the search then ends with done and error set and the code at 14, which it holds while en stays high. Read error after done, and answer it by lowering en for at least four reference cycles and raising it again, which starts a full search. The logic testbench covers this case with an oscillator that starts 90 us after en.
