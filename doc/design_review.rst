@@ -152,7 +152,7 @@ The first landed schematic was measured at tt, with short runs at ss_cold and 3.
      - major
      - The trim window was centred 7% high, so at ff_hot code 0 reached only 0.97468 MHz.
      - The base of every OTA is 14 units (56 steps), and the integrators are 4.46 pF, so code 14 runs the oscillator at 0.998 MHz at tt (run build/pair_m3_tt). The logic testbench and the drift bench use the law f = f14 (56 + code) / 70.
-     - trim bench at every corner: in the CI run 0.668 to 1.026 MHz at ss_cold and 0.968 to 1.487 MHz at ff_hot, largest steps 1.76 and 1.79%; at tt no value, because ngspice found no operating point at code 8 (0.818 to 1.257 MHz, 1.77%, in run build/trim_buf6_tt before the bias feed moved to rppd). The ten-sample trim run outside CI is not made yet
+     - trim bench at every corner, with 100 GOhm node shunts since the CI run where tt found no operating point at code 8: 0.819 to 1.258 MHz at tt, 0.668 to 1.026 MHz at ss_cold and 0.968 to 1.487 MHz at ff_hot, largest steps 1.77, 1.75 and 1.79% (runs build/trim_r11_*, schematic). The ten-sample trim run at tt outside CI (run build/trim_mm10) gave a largest step of 1.91% over the eight samples with a value; two samples found no operating point at some codes
    * - L10
      - major
      - The bias bench loaded vbias with one tail unit, about 1/600 of its real load, and stepped no code.
