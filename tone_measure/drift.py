@@ -26,7 +26,7 @@ MAX_STEP = 20e-9
 SETTLED = 0.02
 TIMED_CYCLES = 10
 TEMPERATURES = [-20, 0, 55, 85]
-WORKERS = 3
+WORKERS = 1
 # A "singular matrix" warning on the first iteration of the operating point is not here,
 # because gmin stepping goes on from it; an operating point that does not converge ends in
 # an Error line or in the transient fallback, which both are.
@@ -127,8 +127,9 @@ def nearest_code(frequency_at, target=1.0e6):
 def measure(folder):
     runner = Runner(folder)
     code, reference = nearest_code(runner.frequency)
-    # The six runs at the held code are independent, so they run WORKERS at a time, each
-    # ngspice on one thread. One after another they took the bench past its time-out.
+    # The six runs at the held code are independent and may run WORKERS at a time. CI runs
+    # them one after another, because three at a time at each corner overloaded its cores
+    # and pushed the system bench past its time-out.
     cases = [{"temperature": temperature} for temperature in TEMPERATURES] + [{"supply": 3.0}, {"supply": 3.6}]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         values = list(pool.map(lambda case: runner.frequency(code, **case), cases))

@@ -90,7 +90,7 @@ At ss_cold the drift run at 85 C ran to its end and was then judged failed, beca
 
 Under Gear the oscillator ran slow at the 20 ns largest step that every bench used. A convergence run halved the step on one drift deck (code 14, tt, 27 C, 3.3 V, 60 us, timed over the settled cycles; scratch runs, schematic before the vcm buffers): 1.01535 MHz at 20 ns, 1.01828 MHz at 10 ns, 1.01914 MHz at 5 ns and 1.01938 MHz at 2.5 ns, in 187, 246, 259 and 362 CPU s. The last halving moves the frequency 0.024%, inside the 0.05% asked, so the benches that judge the oscillator's frequency itself (pair and system) run at a 5 ns largest step. The drift bench judges a ratio of frequencies at one code. From 20 to 5 ns the ratio of the frequencies at 85 C and -20 C moved 0.019 points (-0.093% against -0.074%, scratch runs at tt), so the drift bench keeps the 20 ns step.
 
-In the CI run the drift bench, by then eight 60 us runs of the whole IP one after another, reached its 30-minute time-out during the supply runs at every corner. The six runs at the held code are independent, and now run three at a time, each ngspice on one thread. At tt the bench ran seven runs in 1,969 CPU s and about 20 minutes of wall time with two at a time, on a machine shared with other runs (run build/drift_p_tt). It found code 14 nearest 1.00 MHz (0.99728 MHz), held the oscillator within 3.48% from -20 to 85 C, and moved it 2.08% from 3.0 to 3.6 V, over the 2% of the architecture, Temperature and supply.
+In the CI run the drift bench, by then eight 60 us runs of the whole IP one after another, reached its 30-minute time-out during the supply runs at every corner. The six runs at the held code are independent, and the bench can run them several at a time. At tt it ran seven runs in 1,969 CPU s and about 20 minutes of wall time with two at a time (run build/drift_p_tt). In the next CI run, three at a time at each corner loaded the 8 cores with about 12 runs, and the system bench at tt, about 2,200 CPU s, passed its 40-minute time-out with no value, while the drift bench finished at every corner (1,817 to 2,189 CPU s). CI now runs the drift runs one after another under a 50-minute limit, and the system bench also has 50 minutes. It found code 14 nearest 1.00 MHz (0.99728 MHz), held the oscillator within 3.48% from -20 to 85 C, and moved it 2.08% from 3.0 to 3.6 V, over the 2% of the architecture, Temperature and supply.
 
 ## Drift timed during the start
 
