@@ -177,4 +177,4 @@ The first landed schematic was measured at tt, with short runs at ss_cold and 3.
      - minor
      - The drift bench judged only -20, 27 and 85 C, timed while the amplitude still grew.
      - The drift bench judges -20, 0, 27, 55 and 85 C, each timed over at least 10 cycles after every peak lies within 2% of the final amplitude, in 60 us runs.
-     - drift bench at every corner; at tt 1.52% before the bias rebuild (run build/drift5_tt); in the CI run the temperature runs held within 3.48, 3.06 and 3.94% at tt, ss_cold and ff_hot, but the bench was stopped at its 30-minute limit during its supply runs
+     - drift bench at every corner, row ``drift``: 3.48, 3.06 and 3.94% at tt, ss_cold and ff_hot in the CI run named in the README (schematic); the supply row ``drift_supply`` misses at tt and ss_cold and stands in ``signoff/pending``

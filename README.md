@@ -37,7 +37,7 @@ CI runs `.ci/run`, which installs what it uses, prints `signoff/pending` and cal
 
 ## Results at typical
 
-Every figure below is from the schematic (leaf cells netlisted from xschem with estimated wire loads), at tt, 27 C, 3.3 V, from the whole `.ci/run` named under CI (commit "Cap the bias bench's step at 20 ns and take its tt gm reference from the 14-unit base"), whose run folders lie under `build/signoff/tone/spec/BENCH/tt`; the pair, step and bias figures are at code 14. No layout exists yet, so no figure is extracted, and the Verilog-A model is not built, so none comes from a model.
+Every figure below is from the schematic (leaf cells netlisted from xschem with estimated wire loads), at tt, 27 C, 3.3 V, from the whole `.ci/run` named under CI, whose run folders lie under `build/signoff/tone/spec/BENCH/tt`; the pair, step and bias figures are at code 14. The IP's benches do not read the drawn cells yet, so no figure here is extracted (the drawn cells' own rows are under Layout), and the Verilog-A model is not built, so none comes from a model.
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
@@ -58,19 +58,21 @@ Every figure below is from the schematic (leaf cells netlisted from xschem with 
 | vbias overshoot after enable | 0.004% | at most 10% | pair |
 | Largest move of node i and filter node 1 from vcm, first 5 us after enable | 58.1 and 32.7 mV | at most 100 mV | pair |
 | Filter ringing 10 us after a 20 mV step | 0.0033% | at most 1% | step |
-| Filter f0 at code 0 and code 31, largest step | no value: ngspice found no operating point at code 8 | at most 0.975, at least 1.025 MHz, under 2% | trim |
+| Filter f0 at code 0 and code 31, largest step | 0.819 and 1.258 MHz, 1.77% | at most 0.975, at least 1.025 MHz, under 2% | trim |
+| Level shifter delay into 30 fF, and swing | 8.03 ns, 100% | at most 100 ns, at least 98% | level_shifter |
 | vbias, and its start-up after power-up | 0.957 V, 7.10 us | at most 20 us | bias |
 | vbias from 3.0 to 3.6 V | 1.14 mV | at most 2 mV | bias |
 | M12 below and M13 above their ZTC gate voltages, worst of -20, 27 and 85 C | 75.6 and 887 mV | at least 50 mV | bias |
 | One ota's gm over -20 to 85 C, feed held at its 27 C value | 3.18% | at most 5% | bias |
-| vbias dip and recovery at the code step from 14 to 16 | 133 mV, 0.21 us | recovery at most 1 us | bias |
+| vbias dip and recovery at the code step from 14 to 16 | 123 mV, 0.24 us | recovery at most 1 us | bias |
 | Bias source current with its divider | 12.2 uA | | bias |
-| Frequency drift, -20 to 85 C, code 14 held | 3.48% over the five temperature runs; the bench was stopped at its 30-minute limit during its supply runs, so the row has no value | at most 5% | drift |
+| Frequency drift, -20 to 85 C, code 14 held | 3.48% | at most 5% | drift |
+| Frequency change from 3.0 to 3.6 V, code 14 held | 2.08% (missed) | at most 2% | drift |
 | Integrator OTA compression at 80 mV | 1.99% (missed) | at most 1% | compression |
 | Trim search, worst final error over 28 model dies | 1.81% | at most 2.5% | logic (Icarus) |
 | Unknown outputs after reset | 0 | 0 | logic (Icarus) |
 
-At the other corners, from the same CI run: the system bench trims ss_cold from 0.8175 to 1.0037 MHz (code 30) and ff_hot from 1.1787 to 0.9952 MHz (code 3), and at 27 C and 3.3 V the ss process from 0.8364 to 1.0041 MHz (code 28) and the ff process from 1.2164 to 0.9934 MHz (code 1). Tracking is 1.74% at ss_cold and 2.38% at ff_hot, and the ten mismatch samples at tt give 0.43 to 4.25%, so one sample misses. The trim reach is 0.668 to 1.026 MHz at ss_cold and 0.968 to 1.487 MHz at ff_hot, with largest steps of 1.76% and 1.79%. Over the drift bench's temperature runs the frequency holds within 3.06% at ss_cold and 3.94% at ff_hot, where the oscillator's amplitude rises with temperature (65 to 71 mV at ss_cold, 83 to 100 mV at ff_hot) and the integrators compress more. `make check` judges every corner and the ten-sample mismatch run, and what is not met yet is listed with its reason in `signoff/pending`.
+At the other corners, from the same CI run: the system bench trims ss_cold from 0.8175 to 1.0037 MHz (code 30) and ff_hot from 1.1787 to 0.9952 MHz (code 3), and at 27 C and 3.3 V the ss process from 0.8364 to 1.0041 MHz (code 28) and the ff process from 1.2164 to 0.9934 MHz (code 1). Tracking is 1.74% at ss_cold and 2.38% at ff_hot, and the ten mismatch samples at tt give 0.43 to 4.25%, so one sample misses and sample 10 gives no value. The trim reach is 0.668 to 1.026 MHz at ss_cold and 0.968 to 1.487 MHz at ff_hot, with largest steps of 1.75% and 1.79%. The drift bench holds code 28 within 3.06% at ss_cold and code 2 within 3.94% at ff_hot, where the oscillator's amplitude rises with temperature and the integrators compress more, and the supply moves the oscillator 2.32% at ss_cold (missed) and 1.94% at ff_hot. `make check` judges every corner and the ten-sample mismatch run, and what is not met yet is listed with its reason in `signoff/pending`.
 
 ## Blocks
 
