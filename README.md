@@ -60,7 +60,7 @@ Every figure below is from the schematic (leaf cells netlisted from xschem with 
 | Filter ringing 10 us after a 20 mV step | 0.0033% | at most 1% | step |
 | Filter f0 at code 0 and code 31, largest step | 0.819 and 1.258 MHz, 1.77% | at most 0.975, at least 1.025 MHz, under 2% | trim |
 | Level shifter delay into 30 fF, and swing | 8.03 ns, 100% | at most 100 ns, at least 98% | level_shifter |
-| vbias, and its start-up after power-up | 0.957 V, 7.10 us | at most 20 us | bias |
+| vbias, and its start-up after power-up | 0.957 V, 7.11 us | at most 20 us | bias |
 | vbias from 3.0 to 3.6 V | 1.14 mV | at most 2 mV | bias |
 | M12 below and M13 above their ZTC gate voltages, worst of -20, 27 and 85 C | 75.6 and 887 mV | at least 50 mV | bias |
 | One ota's gm over -20 to 85 C, feed held at its 27 C value | 3.18% | at most 5% | bias |
@@ -143,19 +143,21 @@ Raise en only once vdd and vdd_logic are within their ranges and clk_ref runs. T
 
 ## CI
 
-`make check` runs the pytest suite, the logic benches and `signoff run signoff/tone.toml`, which runs every bench at tt, ss_cold and ff_hot, the system bench also at 27 C and 3.3 V in the slow and fast processes, the ten-sample mismatch run of the pair bench and the planted faults. The table gives each bench's runs and the CPU seconds that its runs printed (`cpu_s`, or ngspice's own total where the post script stopped) in one whole `.ci/run` in a clean clone with an empty HOME, on 8 cores (schematic, commit "Cap the bias bench's step at 20 ns and take its tt gm reference from the 14-unit base"). That run ended SIGNOFF OPEN with exit 0 after about 73 minutes of wall time, 3,997 s of it in the specification check, where 29 of 37 items passed and the other 8 stand in `signoff/pending`; the faults check passed 2 of 2. This is over the 30 minutes aimed at, which stands in `signoff/pending` as cpu_budget.
+`make check` draws the six cells, runs their latch-up and spacing check, the pytest suite and the logic benches, then `signoff run` on each configuration in `signoff/`: the six drawn cells' own configurations, and signoff/tone.toml, which runs every bench at tt, ss_cold and ff_hot, the system bench also at 27 C and 3.3 V in the slow and fast processes, the ten-sample mismatch run of the pair bench and the planted faults. The table gives each bench's runs and the CPU seconds that its runs printed (`cpu_s`, or ngspice's own total where the post script stopped) in one whole `.ci/run` in a clean clone with an empty HOME, on 8 cores (schematic, commit "Run the drift bench's runs one after another in CI and give the drift and system benches 50 minutes, after three at a time overloaded CI and timed out the system run"). In that run every drawn cell ended SIGNOFF PASS, and signoff/tone.toml's specification check passed 35 of 39 items in 3,649 s of wall time; the other 4 stand in `signoff/pending`. The faults check passed 2 of 2 in 1,203 s, and the whole run ended with exit 0 after 82 minutes of wall time and about 382 CPU-minutes. This is over the 30 minutes aimed at, which stands in `signoff/pending` as cpu_budget.
 
 | Bench | Runs | CPU s a run |
 |---|---|---|
-| system | 5 | 2170 (tt), 2127 and 2171 (ss_cold, and at 27 C and 3.3 V), 1988 and 2072 (ff_hot, and at 27 C and 3.3 V) |
-| pair | 13 | 429 (tt), 372 (ss_cold), 483 (ff_hot); 319 to 437 for the mismatch samples, 530 for sample 10, whose operating point failed |
-| drift | 3 | stopped at its 30-minute limit at every corner |
-| trim | 3 | 131 (tt, where the operating point failed at code 8), 93 (ss_cold), 78 (ff_hot) |
-| step | 3 | 22, 26, 35 |
-| bias | 3, and 3 with the bias fault | 165, 181, 197 |
-| compression | 3 | 12, 17, 12 |
+| system | 5 | 1888 (tt), 1854 and 1964 (ss_cold, and at 27 C and 3.3 V), 1695 and 1788 (ff_hot, and at 27 C and 3.3 V) |
+| pair | 13 | 335 (tt), 307 (ss_cold), 368 (ff_hot); 306 to 345 for the mismatch samples, 515 for sample 10, whose operating point failed |
+| drift | 3 | 1644, 1813, 1953, each seven or eight runs of 60 us one after another |
+| trim | 3 | 104, 101, 91 |
+| step | 3 | 21, 23, 21 |
+| bias | 3, and 3 with the bias fault | 196, 192, 161; about 1,455 with the fault planted (a run at tt outside CI) |
+| compression | 3 | 14, 17, 15 |
+| level_shifter | 3 | under 1 |
 | logic | 1, and 1 with the logic fault | under 1 |
 | flow | 1 | prints no CPU figure; about 150 s of wall time |
+| drawn cells | 6 configurations, 3 corners each | DRC 6 to 7 s of wall time a cell, LVS, extraction and the row a few seconds |
 
 ## Documents
 
