@@ -157,7 +157,7 @@ The first landed schematic was measured at tt, with short runs at ss_cold and 3.
      - major
      - The bias bench loaded vbias with one tail unit, about 1/600 of its real load, and stepped no code.
      - The bias bench loads vbias with the tail gates of every OTA as repeated instances with their code switches, and steps the code from 14 to 16 through the IP's level-shifter timing, where the falling line leads.
-     - bias bench at every corner, row ``bias_code_recovery`` (at most 1 us): dip 132 to 149 mV, recovery 0.17 to 0.25 us (schematic)
+     - bias bench at every corner, row ``bias_code_recovery`` (at most 1 us): dip 119 to 127 mV, recovery 0.20 to 0.31 us at tt, ss_cold and ff_hot (CI run named in the README, schematic, with the two vcm buffers and the IP's enable level shifter in the bench)
    * - L11
      - minor
      - A start delay charged by the core's own current runs out during the kick.
