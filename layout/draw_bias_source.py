@@ -3,11 +3,7 @@
 import os
 import sys
 
-kit = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path[:0] = [kit, kit + "/pycell4klayout-api/source/python"]
-
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+from pdk import db
 
 CELL = "bias_source"
 out_dir = sys.argv[1] if len(sys.argv) > 1 else "build/gds"

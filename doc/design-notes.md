@@ -157,7 +157,7 @@ ota, ota_damping, ota_negative, follower, integrator_cap and bias_source are dra
 - R6, the 655 um rppd of the bias feed, is drawn as 20 segments of 32.75 um. Each segment adds its own end resistance, 335.4 against 332.8 kOhm at tt (scratch run of the kit's rppd model), so the extracted bias source draws 12.10 against 12.19 uA and vbias sits 2.5 mV lower (0.9544 against 0.9569 V).
 - The first bias_source drawing failed M2.d on small Metal2 pads of via stacks and on a one-via track, and TM1.b and MIM.e where a TopMetal1 strap stopped level with a MIM edge. The stacks got 0.4 by 0.4 um Metal2 patches, every track is at least 1.2 um long, and the strap overlaps the capacitor's top plate.
 
-The extracted OTAs lag more than the schematics: 2.67, 2.62 and 3.53 degrees at 1 MHz at tt for ota, ota_damping and ota_negative, against 1.34, 1.32 and 1.94 degrees (ota_cell bench). In ota, xp and xn carry about 38 fF each, worth about 0.9 degrees each. The 810 Ohm lead of integrator_cap was sized for the schematic's lag, so the filter's Q and the tracking will move once the IP's benches read the extracted cells; the lead must be sized again then.
+The extracted OTAs lag more than the schematics: 2.67, 2.62 and 3.53 degrees at 1 MHz at tt for ota, ota_damping and ota_negative, against 1.34, 1.32 and 1.94 degrees (ota_cell bench). In ota, xp and xn carry about 38 fF each, worth about 0.9 degrees each. The 810 Ohm series resistor of integrator_cap was sized to cancel the schematic's lag, so the filter's Q and the tracking will move once the IP's benches read the extracted cells, and that resistor must be sized again then.
 
 ## Crossings
 
