@@ -8,12 +8,17 @@ vdd vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd_logic}
 
 * logic input with 2 ns edges, as from the trim search's flip-flops
-vin in 0 pulse(0 {vdd_logic} 100n 2n 2n 500n 1u)
+vin drive 0 pulse(0 {vdd_logic} 100n 2n 2n 500n 1u)
+rin drive in 1k
 xdut vdd vdd_logic 0 in out outb level_shifter
 
-* route loads of one code line, as in tone_analog
+* route of one code line, as in tone_analog, and the gates at its end
+* Each line drives one 0.3 by 0.45 um switch gate in each of about a dozen OTAs, estimated
+* at about 1 fF each.
 xwout out 0 cparasitic C=30f
 xwoutb outb 0 cparasitic C=30f
+xgout out 0 cparasitic C=15f
+xgoutb outb 0 cparasitic C=15f
 
 .control
 set num_threads=1

@@ -59,7 +59,7 @@ Every figure below is from the schematic (leaf cells netlisted from xschem with 
 | Largest move of node i and filter node 1 from vcm, first 5 us after enable | 58.1 and 32.7 mV | at most 100 mV | pair |
 | Filter ringing 10 us after a 20 mV step | 0.0033% | at most 1% | step |
 | Filter f0 at code 0 and code 31, largest step | 0.819 and 1.258 MHz, 1.77% | at most 0.975, at least 1.025 MHz, under 2% | trim |
-| Level shifter delay into 30 fF, and swing | 8.03 ns, 100% | at most 100 ns, at least 98% | level_shifter |
+| Level shifter delay into 30 fF, and swing | 8.03 ns, 100% (the bench now adds 15 fF of switch gates and a 1 kOhm drive, not yet in a CI run: 12.5 ns at ss_cold, run build/ls3_ss) | at most 100 ns, at least 98% | level_shifter |
 | vbias, and its start-up after power-up | 0.957 V, 7.11 us | at most 20 us | bias |
 | vbias from 3.0 to 3.6 V | 1.14 mV | at most 2 mV | bias |
 | M12 below and M13 above their ZTC gate voltages, worst of -20, 27 and 85 C | 75.6 and 887 mV | at least 50 mV | bias |
