@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := ota ota_damping ota_negative follower integrator_cap bias_source
 LVS_NETLISTS := $(DRAWN:%=build/lvs/%.spice)
 
-.PHONY: all netlists logic layout layout-check run check test test-logic flow clean mismatch-300 check-two-cores
+.PHONY: all netlists logic layout extracted layout-check run check test test-logic flow clean mismatch-300 check-two-cores
 
 all: netlists logic
 
@@ -42,6 +42,15 @@ layout: netlists
 	  rm -rf $$scratch; \
 	done
 
+# Extracted netlists of the drawn cells for the IP's benches: Magic's, as signoff extracts
+# them, with each device's fingers merged back into one multi-finger device
+extracted: layout
+	signoff extract signoff/tone.toml $(DRAWN)
+	@mkdir -p build/merged
+	@for cell in $(DRAWN); do \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+
 clean:
 	rm -rf build
 
@@ -67,7 +76,7 @@ flow:
 	flow/run.sh
 
 # Main job: the whole IP with its search at typical
-run: all
+run: all extracted
 	signoff sim signoff/tone.toml system --corner tt
 
 # Tests of the measurement code and the logic
@@ -79,7 +88,7 @@ layout-check: layout
 	$(PYTHON) layout/rules_check.py build/gds/*.gds
 
 # Tests, then the sign-off of every configuration
-check: all layout-check test
+check: all layout-check extracted test
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -90,7 +99,7 @@ check: all layout-check test
 
 # Spread of tracking over 300 mismatch samples of the pair bench at tt. Samples that miss
 # or give no value are counted, so signoff's own verdict on them does not stop the summary.
-mismatch-300: all
+mismatch-300: all extracted
 	@mkdir -p build
 	-signoff sim signoff/tone.toml pair --corner tt --samples 300 --out build/mismatch_300 > build/mismatch_300.log 2>&1
 	$(PYTHON) -m tone_measure.mismatch build/mismatch_300/spec/pair 300

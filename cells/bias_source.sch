@@ -259,37 +259,3 @@ T {vcm decoupling,
 C {sg13g2_pr/cap_cmim.sym} 2200 100 0 0 {name=C2 model=cap_cmim w=36.0e-6 l=36.0e-6 m=1 spiceprefix=X}
 T {vstart decoupling,
 1.9 pF} 2220 90 0 0 0.2 0.2 {}
-T {wire load estimates, 2 fF a net, not in the LVS netlist} -600 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -500 600 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
-C {devices/lab_pin.sym} -500 570 0 1 {name=l10 lab=pg}
-C {devices/lab_pin.sym} -500 630 0 1 {name=l11 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -400 600 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
-C {devices/lab_pin.sym} -400 570 0 1 {name=l12 lab=d1}
-C {devices/lab_pin.sym} -400 630 0 1 {name=l13 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -300 600 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
-C {devices/lab_pin.sym} -300 570 0 1 {name=l14 lab=vr}
-C {devices/lab_pin.sym} -300 630 0 1 {name=l15 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -200 600 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
-C {devices/lab_pin.sym} -200 570 0 1 {name=l16 lab=pc}
-C {devices/lab_pin.sym} -200 630 0 1 {name=l17 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -100 600 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
-C {devices/lab_pin.sym} -100 570 0 1 {name=l18 lab=s3}
-C {devices/lab_pin.sym} -100 630 0 1 {name=l19 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
-C {devices/lab_pin.sym} 0 570 0 1 {name=l20 lab=vx}
-C {devices/lab_pin.sym} 0 630 0 1 {name=l21 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 600 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
-C {devices/lab_pin.sym} 100 570 0 1 {name=l22 lab=m}
-C {devices/lab_pin.sym} 100 630 0 1 {name=l23 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
-C {devices/lab_pin.sym} 200 570 0 1 {name=l24 lab=st}
-C {devices/lab_pin.sym} 200 630 0 1 {name=l25 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
-C {devices/lab_pin.sym} 300 570 0 1 {name=l26 lab=su}
-C {devices/lab_pin.sym} 300 630 0 1 {name=l27 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
-C {devices/lab_pin.sym} 400 570 0 1 {name=l28 lab=r1}
-C {devices/lab_pin.sym} 400 630 0 1 {name=l29 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 600 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
-C {devices/lab_pin.sym} 500 570 0 1 {name=l30 lab=r4}
-C {devices/lab_pin.sym} 500 630 0 1 {name=l31 lab=vss}

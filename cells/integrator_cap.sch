@@ -12,15 +12,9 @@ N 200 100 200 170 {lab=top}
 C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=R1 w=1e-6 l=2.87e-6 model=rppd body=bot spiceprefix=X b=0 m=1}
 T {about 810 Ohm, 23 mrad lead at 1 MHz with 4.46 pF, against the OTA lag of 24 mrad} 240 180 0 0 0.2 0.2 {}
 N 200 230 200 300 {lab=plate}
-N 200 300 400 300 {lab=plate}
-C {devices/lab_wire.sym} 300 300 0 0 {name=l3 lab=plate}
 N 200 300 200 330 {lab=plate}
-N 400 300 400 330 {lab=plate}
+C {devices/lab_wire.sym} 200 300 0 0 {name=l3 lab=plate}
 C {sg13g2_pr/cap_cmim.sym} 200 360 0 0 {name=C1 model=cap_cmim w=54.5e-6 l=54.5e-6 m=1 spiceprefix=X}
 T {4.46 pF at 1.5 fF/um2 plus 40 aF/um edge, typical; sized so that code 14 runs near 1.00 MHz at tt with a base of 14 units} 240 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 360 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
-T {wire load, not in the LVS netlist} 440 400 0 0 0.2 0.2 {}
 N 200 390 200 460 {lab=bot}
-N 400 390 400 460 {lab=bot}
-N 200 460 400 460 {lab=bot}
 C {devices/lab_pin.sym} 200 460 0 0 {name=l2 lab=bot}
