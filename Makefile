@@ -32,8 +32,9 @@ build/lvs/%.spice: cells/%.sch
 	! grep -q cparasitic $@
 
 # Layout of the drawn cells into build/gds, each script run alone with a TMPDIR of its own
-# because the kit's PCell library is registered by every process that imports it.
-LAYOUT_SCRIPTS := $(sort $(wildcard layout/draw_*.py))
+# because the kit's PCell library is registered by every process that imports it. The
+# filter core reads the leaf cells' GDS, so it is drawn last.
+LAYOUT_SCRIPTS := $(filter-out layout/draw_bandpass.py,$(sort $(wildcard layout/draw_*.py))) layout/draw_bandpass.py
 layout: netlists
 	@rm -rf build/gds && mkdir -p build/gds
 	@for script in $(LAYOUT_SCRIPTS); do \

@@ -28,8 +28,4 @@ xhold2p n2 release vcm_buf vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
 * outputs
 xf1 vdd vss vbias n1 bp_out follower
 xf2 vdd vss vbias n2 lp_out follower
-
-* wire loads of the long node routes
-xw1 n1 vss cparasitic C=20f
-xw2 n2 vss cparasitic C=20f
 .ends bandpass
