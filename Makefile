@@ -44,11 +44,12 @@ layout: netlists
 	done
 
 # Extracted netlists of the drawn cells for the IP's benches: Magic's, as signoff extracts
-# them, with each device's fingers merged back into one multi-finger device
+# them through each cell's own configuration, with each device's fingers merged back into
+# one multi-finger device
 extracted: layout
-	signoff extract signoff/tone.toml $(DRAWN)
 	@mkdir -p build/merged
-	@for cell in $(DRAWN); do \
+	@for cell in $(DRAWN) bandpass; do \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
 	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 

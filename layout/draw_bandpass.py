@@ -187,7 +187,7 @@ def connect(instance, port, net, toward=None):
 
 # Connect the OTAs
 # n1 and n2 are tapped at the trunk end nearest their cap, to keep the node buses short.
-NODE_HEIGHT = {"n1": c1.box.bottom + 29.75, "n2": c2.box.bottom + 29.75}
+NODE_HEIGHT = {"n1": c1.port("top")[1].y, "n2": c2.port("top")[1].y}
 OTA_NETS = [
     (gm1, {"inp": "vin", "inn": "vcm_buf", "out": "n1"}),
     (gm2, {"inp": "vcm_buf", "inn": "n1", "out": "n1"}),

@@ -34,13 +34,30 @@ def label(layer, text, x, y):
     top.shapes(layer).insert(db.DText(text, db.DTrans(x, y)))
 
 
+# Read the sizes of C1 and R1 from the schematic netlist
+def microns(text):
+    return float(text[:-1]) if text.endswith("u") else float(text) * 1e6
+
+
+sizes = {}
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+with open(os.path.join(root, "build/netlist", CELL + ".spice")) as netlist:
+    for line in netlist:
+        fields = line.split()
+        if fields and fields[0] in ("XC1", "XR1"):
+            values = dict(field.split("=") for field in fields if "=" in field)
+            sizes[fields[0]] = (microns(values["w"]), microns(values["l"]))
+cap_w, cap_l = sizes["XC1"]
+res_w, res_l = sizes["XR1"]
+assert res_w == 1.0, "the resistor's heads are placed for a 1 um wide rppd"
+
 # Capacitor, plate on TopMetal1 and bot on Metal5
-print("placing cmim 54.5 x 54.5 um")
-place("cmim", {"w": "54.5u", "l": "54.5u"}, 0, 0)
+print(f"placing cmim {cap_w:.2f} x {cap_l:.2f} um")
+place("cmim", {"w": f"{cap_w:.3f}u", "l": f"{cap_l:.3f}u"}, 0, 0)
 
 # Series rppd left of the plate, its lower head on the plate
-print("placing rppd 1 x 2.87 um")
-place("rppd", {"w": "1u", "l": "2.87u", "b": 0}, -6.5, 26)
+print(f"placing rppd 1 x {res_l:.2f} um")
+place("rppd", {"w": "1u", "l": f"{res_l:.3f}u", "b": 0}, -6.5, 26)
 
 # Join the lower head to the plate through a stack up to TopMetal1
 place("via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2}, -6.0, 23.0)
@@ -55,7 +72,7 @@ box(METAL1, -6.92, 18.08, -2.65, 18.92)
 box(METAL5, -3.35, 18.19, 0.0, 18.81)
 
 # Ports
-label(METAL1_PIN, "top", -6.0, 29.15)
+label(METAL1_PIN, "top", -6.0, 26 + res_l + 0.28)
 label(METAL5_PIN, "bot", -0.3, 40.0)
 
 os.makedirs(out_dir, exist_ok=True)

@@ -12,7 +12,7 @@ from . import waveform
 from .bench import main, report
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["circuits/tone_analog.spice", "circuits/quadrature.spice", "circuits/bandpass.spice"]
+LEVELS = ["circuits/tone_analog.spice", "circuits/quadrature.spice"]
 ENABLE = 2e-6
 STOP = 60e-6
 # Halving the largest step from 20 to 5 ns moved the frequency 0.35% but the ratio of the
