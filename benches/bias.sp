@@ -128,10 +128,32 @@ print gm_corner
 save v(vbias_a) v(vbias_b) v(vbias_c) i(Vsup_a) i(Vtail_a) v(vdd_a) v(ready_a) v(release_a)
 echo "running 90 us transient"
 
+* switch off the live and held sources, which serve only the operating points
+* With the extracted ota on them, ngspice stopped with "timestep too small" on their nodes at
+* instance A's enable edges, 40 and 60 us, though nothing joins them to A.
+let live_supply = @vsup_l[dc]
+let live_mid = @vmid[dc]
+let live_hold = @ihold[dc]
+set live_supply_text = "$&live_supply"
+set live_mid_text = "$&live_mid"
+set live_hold_text = "$&live_hold"
+alter vsup_l dc = 0
+alter vhigh dc = 0
+alter vmid dc = 0
+alter vout_l dc = 0
+alter vout_h dc = 0
+alter ihold dc = 0
+
 * Cap the step at 20 ns. At 100 ns the run stopped with "timestep too small" on en_a
 * about 1 us after enable at tt, and during the supply ramp with the follower fault; at
 * 50 ns it stopped on en_a again once the OTA bases grew to 14 units.
 tran 20n 90u 0 20n
+alter vsup_l dc = $live_supply_text
+alter vhigh dc = $live_supply_text
+alter vmid dc = $live_mid_text
+alter vout_l dc = $live_mid_text
+alter vout_h dc = $live_mid_text
+alter ihold dc = $live_hold_text
 
 * preset every measure, because a failed one leaves its old value
 let t_power = -1

@@ -26,7 +26,8 @@ xhold2p nq release vcm_buf vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
 xf1 vdd vss vbias ni osc_i follower
 xf2 vdd vss vbias nq osc_q follower
 
-* wire loads of the long node routes
-xw1 ni vss cparasitic C=20f
-xw2 nq vss cparasitic C=20f
+* wire loads of the long node routes, equal to the drawn filter core's own wiring on
+* n1 and n2 (bandpass extraction at tt)
+xw1 ni vss cparasitic C=46f
+xw2 nq vss cparasitic C=35f
 .ends quadrature

@@ -81,8 +81,8 @@ Second review
    * - R2
      - major
      - No row is planned on the extracted filter, so a layout whose wiring lowers a mirror pole and lifts Q past its limit would pass.
-     - A configuration of kind analog for the drawn filter core and bias source, running pair, step and trim on the extracted netlists.
-     - not built yet, listed in ``signoff/pending``
+     - The filter core is drawn (layout/draw_bandpass.py) and judged alone in a configuration of kind analog, with rows on its extracted f0 and Q. The bias source has its own such configuration, and the IP's pair, step, trim, drift, bias and system benches read the extracted core and cells.
+     - signoff/bandpass.toml rows ``bandpass_f0`` and ``bandpass_q`` (f0 misses at ff_hot, listed in ``signoff/pending``); signoff/tone.toml on the extracted netlists (CI run named in the README)
    * - R3
      - major
      - 66 one-step units force units of L near 10 um and 0.9 pF of gate a node, whose channel delay lifts Q above 4.

@@ -142,22 +142,48 @@ Failures met on the way:
 
 Ten samples of the pair bench in the CI run gave track_pct from 0.43 to 4.25% (mean 2.44%, sigma 1.34% over the nine that gave a value), against the architecture's mismatch budget of 0.5% sigma for tracking. A scratch study took eight ota instances at code 14 with an ideal vbias (0.957 V), inputs and outputs on 1.65 V, and the kit's mismatch libraries over seeds 1 to 10, 80 samples in all: gm is 29.91 uS with a sigma of 0.85%. Quadrupling the gate area of one group at a time (W and L both doubled, same seeds) split that variance roughly as follows: the PMOS mirrors M1/M2 about 0.51% sigma, the NMOS mirror M5/M6 about 0.51%, the input pairs nothing measurable, and about 0.45% left for the tails and the cascode bias devices (doubling the tails' L moved their current as well, so their share was not separated). Two integrators of the oscillator against two of the filter give tracking a sigma near one OTA's, so the mirrors must grow before the ten-sample row can hold with margin, and their larger gate capacitance must keep the mirror poles above the 30 MHz that the Q row asks. This is not done yet.
 
+## Larger OTA mirrors for matching
+
+A redesign of the OTA family for matching was drawn and signed off on its cells, but is not in the IP yet (branch wt-otamm). The scratch study of one ota's gm, repeated over seeds 1 to 30 (240 samples), gave a sigma of 1.16%, not the 0.85% of seeds 1 to 10 alone (0.846% over those 80 samples, 1.29% over seeds 11 to 30), so mirror sizes are judged on 240 samples. With mismatch switched off one device group at a time (mm_ok=0), the shares are PMOS mirrors 0.78%, NMOS mirror 0.75%, tails 0.38%, cascodes 0.18% and input pairs 0.03%. Steps measured at tt (schematic):
+
+| Change | gm sigma | Phase at 1 MHz | Mirror poles xp / xn / yn |
+|---|---|---|---|
+| As built | 1.16% | -23.4 mrad | 55 / 55 / 79 MHz |
+| Mirrors at 4 times the area | 0.71% | -59 mrad | 28 / 28 / 24 MHz |
+| Mirrors 6.25 times, cascodes 4 times | 0.62% | -85 mrad | 22 / 21 / 16 MHz |
+| and tails as two-high stacks of 0.69/6 um | 0.48% | -83 mrad | 22 / 22 / 17 MHz |
+
+Longer tails (L = 12 um) also matched better but widened gm's process spread to 0.873 and 1.087 of tt at ss_cold and ff_hot. Half and quarter tail stacks at half width carried 0.540 and 0.270 of a unit from narrow-width effects, and at 0.3 um 0.499 and 0.249. Fingers of unequal width sharing one diffusion merged their contacts into bars and failed CntB.a1, CntB.b2, CntB.h1 and Gat.d, so cascodes take the mirrors' finger width. ota_negative's mirrors were lengthened to 3.35 um, which brings its schematic lag within 5 mrad of the ota's at every corner and its gm sigma from 4.15 to 1.84%. Extracted, the ota lags 114.7 mrad at tt (6.58 degrees) and ota_negative 21.8 mrad more, since its mirror current is a quarter of the ota's. In the pair bench at tt with the 807 Ohm integrator resistor, Q rose to 4.90 and the oscillator ran 11.0% below the filter with 181 mV of amplitude (schematic, run build/pair_mm_tt in that branch), and trim_reach_high at ss_cold fell to 1.0167 MHz. Taking it in needs the integrator resistor sized for about 115 mrad (some 4.1 kOhm) and the trim window checked again, which was not done in time, so tracking_mismatch stays pending with this as its first attempt.
+
 ## Supply sensitivity of the oscillator
 
 The drift bench moved the oscillator 2.08% from 3.0 to 3.6 V at tt (run build/drift_p_tt), over the architecture's 2%. Scratch operating points of one ota at code 14 split the cause. Its gm rose 2.00% from 3.0 to 3.6 V with vbias at the bias bench's values for those supplies (0.95631 and 0.95745 V) and the inputs and output on vdd/2. Holding vbias at one value left 1.64% of it, so the 1.14 mV that vbias moves is worth only 0.36%. With vbias held, raising vdd from 3.0 to 3.6 V with the inputs held at 1.5 V gave +0.64%, and raising the inputs and output from 1.5 to 1.8 V at a fixed vdd gave +0.64 to 0.83%. The OTA's own supply and common-mode sensitivity, the tails' and mirrors' output conductance, sets the figure, not the bias source. This is not repaired yet.
 
 ## Drawn cells
 
-ota, ota_damping, ota_negative, follower, integrator_cap and bias_source are drawn by short KLayout scripts under layout/ and judged each in a configuration of its own, with zero DRC errors, an LVS match and one row on the extracted cell at tt, ss_cold and ff_hot. The IP's own benches still simulate the schematics. Failures met on the way:
-- Every drawn schematic still held its estimated wire loads (cparasitic), which LVS refuses as ideal elements. They now carry lvs_ignore=open, and `make netlists` writes a second netlist of each drawn cell without them (build/lvs), against which LVS runs. The schematic netlist keeps them for the IP's benches until those read the extracted cells.
+ota, ota_damping, ota_negative, follower, integrator_cap and bias_source are drawn by short KLayout scripts under layout/ and judged each in a configuration of its own, with zero DRC errors, an LVS match and one row on the extracted cell at tt, ss_cold and ff_hot. The filter core that joins them, bandpass, is drawn by layout/draw_bandpass.py from those cells' GDS and judged the same way. Failures met on the way:
+- Every drawn schematic still held its estimated wire loads (cparasitic), which LVS refuses as ideal elements. They now carry lvs_ignore=open, and `make netlists` writes a second netlist of each drawn cell without them (build/lvs), against which LVS runs. Once the IP's benches read the extracted cells, the estimated loads were removed from the drawn schematics.
 - The first OTA layout ended each input row with a dummy that shared its diffusion with xp or xn, its gate tied to the same net so that LVS would drop it. Seven such dummies on xp and one on xn, with plain Metal2 tracks and trunks at the far edge, gave xp and xn 96 and 114 fF, and the ota's gm lagged 5.73 degrees at 1 MHz at tt against 1.34 degrees on the schematic (ota_cell bench, extracted). Moving xp, xn and yn to spaced Metal4 tracks gave 4.22 degrees, end dummies on their own diffusion with every terminal on a supply 2.76 degrees, and the NMOS mirror above the PMOS loads with the mirror-gate trunks beside their rows 2.67 degrees. Without the Metal4 spacing it was 3.14 degrees, so the spacing stays.
 - Dummies with only source and drain on one net and the gate on vss were kept by LVS as devices (55 NMOS against 46). Only a dummy with all three terminals on one net is dropped.
 - In the first track order of bias_source, readyb ran beside vx and d1 beside pc, with 8.6 and 7.9 fF of coupling in the extraction. The vdd track now separates the core nodes from the enable and ready lines, and those couplings are 0.18 and 0.08 fF.
 - Reordering that channel shorted the ports enb and vcm through two Metal1 gate stubs at the same x, which DRC passes because both shapes lie on one layer. The drawing script now stops when two stubs of different nets would meet.
 - R6, the 655 um rppd of the bias feed, is drawn as 20 segments of 32.75 um. Each segment adds its own end resistance, 335.4 against 332.8 kOhm at tt (scratch run of the kit's rppd model), so the extracted bias source draws 12.10 against 12.19 uA and vbias sits 2.5 mV lower (0.9544 against 0.9569 V).
 - The first bias_source drawing failed M2.d on small Metal2 pads of via stacks and on a one-via track, and TM1.b and MIM.e where a TopMetal1 strap stopped level with a MIM edge. The stacks got 0.4 by 0.4 um Metal2 patches, every track is at least 1.2 um long, and the strap overlaps the capacitor's top plate.
+- In the filter core's first channel order n1 and n2 ran on neighbouring Metal3 buses 1.5 um apart, coupled by 9.12 fF, which feeds node 2's quadrature signal back into node 1. The vss strap now runs between them and the coupling is 2.70 fF (bandpass extraction, tt). Widening the space beside the node buses from 3 to 6 um raised n1's wiring from 367.4 to 371.8 fF because every stub grew longer, and narrowing the buses from 0.3 to 0.2 um saved 1.1 fF, so neither was kept. Of n1's 367 fF and n2's 148 fF of wiring, the core's own is about 46 and 35 fF; the rest lies inside the leaf cells, mostly on the OTAs' input trunks (117 fF on an ota's inp and 98 fF on its inn).
 
-The extracted OTAs lag more than the schematics: 2.67, 2.62 and 3.53 degrees at 1 MHz at tt for ota, ota_damping and ota_negative, against 1.34, 1.32 and 1.94 degrees (ota_cell bench). In ota, xp and xn carry about 38 fF each, worth about 0.9 degrees each. The 810 Ohm series resistor of integrator_cap was sized to cancel the schematic's lag, so the filter's Q and the tracking will move once the IP's benches read the extracted cells, and that resistor must be sized again then.
+The extracted OTAs lag more than the schematics: 2.67, 2.62 and 3.53 degrees at 1 MHz at tt for ota, ota_damping and ota_negative, against 1.34, 1.32 and 1.94 degrees (ota_cell bench). In ota, xp and xn carry about 38 fF each, worth about 0.9 degrees each. The 810 Ohm series resistor of integrator_cap was sized to cancel the schematic's lag, and was sized again for the extracted cells (next section).
+
+## Extracted cells in the IP's benches
+
+The IP's benches now read the six drawn cells and the drawn filter core (bandpass) as extracted netlists, and the oscillator is built from the extracted ota, ota_damping, ota_negative, follower and integrator_cap. Failures met on the way:
+- Magic writes every finger of a multi-finger PCell as a device of its own, and every end dummy too: 157 MOS instances in the extracted ota against 62 in its schematic, 292 against 88 in ota_negative. The pair bench at tt took 836 CPU s on those netlists against 335 on the schematics (run build/pair_x_tt), which would have put the system and drift runs past their time limits. The benches now read the project's own extraction (`make extracted`): Magic's netlist as signoff extracts it, with the fingers of one W and L on the same four nets written back as one device with ng fingers and the summed diffusion areas and perimeters, and the dummies whose four terminals share one net left out. Device counts then equal the schematics' (62, 62, 88, 23 and 2), and every capacitor passes unchanged. The pair bench at tt took 308 CPU s (run build/pair_xm_tt).
+- The merge is exact for one three-finger device in drain current and gate charge (tests/test_merge_fingers.py, to 1e-8), and the merged device's drain capacitance is 0.1% higher with the channel on. One ota alone gave the same gm within 1e-5 and a lag of 46.77 against 46.97 mrad at 1 MHz. In the whole pair bench, though, vbias sat 1.1 mV higher on the merged netlists all through the run (0.95383 against 0.95273 V) and f0 read 0.33% higher (0.96957 against 0.96639 MHz), while tracking agreed within 0.005 points (runs build/pair_x_tt and build/pair_xm_tt). The bias source alone gives the same vbias on both within 1e-8, and its output resistance is about 45 kOhm, so the shift needs some 24 nA more load on vbias from the split fingers. The DC current into one ota's vbias pin differs by only 13 pA (23.9 against 10.6 pA, scratch operating points), so the cause of the 1.1 mV has not been found.
+- The planted bias fault patched only the schematic of bias_source, which the benches no longer simulate, so it would have gone uncaught. The patch now makes the same slip in the layout script, and the fault is built with `make extracted`.
+- With the extracted core and the schematics' 807 Ohm integrator resistor, the filter's Q rose from 3.07 to 3.66 and the oscillator's amplitude from 74 to 106 mV, and the oscillator ran 3.92% below the filter at tt (run build/pair_xb_tt). The extracted OTAs lag about 47 mrad at 1 MHz, twice the schematic's, and the larger amplitude compresses the integrators. The resistor was swept on the filter core alone (bandpass_cell, extracted): Q was 3.69, 3.43 and 3.09 at tt with 2.87, 4.5 and 7 um of rppd, and 3.93, 3.65 and 3.28 at ff_hot. At 7 um (1.87 kOhm) the pair bench at tt gave Q 3.07, an amplitude of 66.8 mV and a tracking of 1.47% (run build/pair_r7_tt).
+- A 5.8 um resistor moved the capacitor's top pin onto the height of an OTA's vdd tap, and the filter core's drawing script stopped on the crossing. The node taps now follow the capacitor's top pin wherever the resistor ends.
+- With the extracted core the trim window sat about 7% low: code 14 at 0.947 MHz in the trim bench at tt with the 4.46 pF capacitor (run build/trim_x_tt). The capacitor was narrowed to 50.4 by 54.5 um (4.13 pF), keeping its height so that the filter core's taps do not move (a 52.2 um square put the capacitor's top pin onto a vbias tap, and the drawing script stopped), and the resistor lengthened to 7.6 um (2.02 kOhm) for the same lead. At 49.9 um code 31 reached 1.045 MHz at ss_cold but code 0 only 0.973 MHz at ff_hot; at 50.4 um they are 1.035 and 0.965 MHz (trim bench, extracted). In the filter core's own configuration f0 then spans 0.855 MHz at ss_cold to 1.227 MHz at ff_hot, with Q at most 3.31 (signoff/bandpass.toml, extracted); its f0 at ff_hot is over the 1.21 of the architecture's spread budget, which leaves out temperature and supply, and stands in the pending list.
+- The oscillator's estimated node loads were raised from 20 fF to the drawn core's own wiring on n1 and n2, 46 and 35 fF, so that the two node loads stay matched. With them the pair bench at tt gave tracking 1.99%, Q 3.09 and 68.6 mV of amplitude (run build/pair_c49_tt, 49.9 um capacitor).
+- The bias bench stopped with "timestep too small" at instance A's disable and enable edges, 40 and 60 us, at nodes of the live and held sources L and H, which share nothing with A but ground (run build/bias_x_tt). Magic's unmerged netlists failed the same way, as did 10 GOhm shunts, trapezoidal integration (which stopped at 60 us instead), and driving the ota pins of L and H through 1 and 10 kOhm. Only the schematic ota on L and H ran through, and the extracted ota in the tail load of A did not matter (scratch bisection at tt). L and H serve only the operating points after the transient, so their supplies and sources are now off during it. Every bias row was then met at tt, ss_cold and ff_hot (runs build/bias_k_*). Why the extracted ota on an idle instance upsets the step control was not found.
 
 ## Crossings
 
