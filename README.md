@@ -86,11 +86,11 @@ Leaf cells are xschem schematics in `cells/`, edited directly in xschem or as te
 | ota_damping | the ota's input stage with 3:1 output mirrors |
 | ota_negative | the same code scheme in weak inversion, gm about 1.2 times ota_damping's, which limits the amplitude |
 | follower | source follower on each gm-C node, about 2.4 uA |
-| integrator_cap | 4.46 pF cap_cmim with about 810 Ohm of rppd in series for phase lead |
+| integrator_cap | 4.13 pF cap_cmim with 2.02 kOhm of rppd in series, whose phase lead cancels the extracted OTAs' lag at 1 MHz |
 | level_shifter | 1.2 V to vdd, cross-coupled sg13_hv PMOS with sg13_hv pull-downs |
 | comparator | hysteretic PMOS-input comparator with a level-down latch onto vdd_logic |
 | vcm_buffer | two-stage unity-gain follower of the divider's vcm, about 4.5 uA, one for the oscillator (vcm_osc) and one for the filter (vcm_bp); tied to the divider while disabled |
-| bandpass | gm1 and gm2 (ota_damping, gain 1), gm3 and gm4 (ota), a dummy ota_negative input on node 1, hold switches on both nodes that park them on vcm_bp until release |
+| bandpass | drawn filter core: gm1 and gm2 (ota_damping, gain 1), gm3 and gm4 (ota), a dummy ota_negative input on node 1, hold switches on both nodes that park them on vcm_bp until release |
 | quadrature | gmQ (ota_negative), gm2, gm3 and gm4, hold switches that park node i on vstart, about 30 mV above vcm, and node q on vcm_osc until release |
 | tone_analog | all of the above with the level shifters, the vin bias resistor on vcm_bp, the squarer against a follower copy of vcm_osc, and route loads on vbias, the three vcm nodes and the enable, start-up and code lines |
 | trim_search | synchronisers, counters, successive approximation, timeout (274 cells after synthesis) |
@@ -116,20 +116,23 @@ vcm is the divider itself and must carry no DC load. The oscillator and the filt
 
 ## Layout
 
-Six cells are drawn, each by a short KLayout script under `layout/` that places the kit's PCells (`make layout` writes build/gds). Each has a configuration of its own in `signoff/`, which requires zero DRC errors, an LVS match against the cell's schematic without its estimated wire loads, and one row on the extracted cell at tt, ss_cold and ff_hot. `make check` also runs the project's own latch-up and wide-metal spacing check (`layout/rules_check.py`) on every drawn cell. The IP's own benches still simulate the schematics.
+Six cells and the filter core that joins them are drawn, each by a short KLayout script under `layout/` that places the kit's PCells or the drawn cells (`make layout` writes build/gds). Each has a configuration of its own in `signoff/`, which requires zero DRC errors, an LVS match against the cell's schematic, and rows on the extracted cell at tt, ss_cold and ff_hot. `make check` also runs the project's own latch-up and wide-metal spacing check (`layout/rules_check.py`) on every drawn cell.
 
-| Cell | Size | Extracted wiring | Row, extracted, at tt / ss_cold / ff_hot |
+The IP's benches read the drawn cells and the filter core extracted, and the oscillator is built from the extracted ota, ota_damping, ota_negative, follower and integrator_cap. `make extracted` takes Magic's netlist of each drawn cell as signoff extracts it, and `layout/merge_fingers.py` writes the fingers of each device back as one multi-finger device and leaves out the dummies whose terminals share one net. The pair bench then runs in about the schematic's CPU time, not 2.5 times it. Level shifters, comparator, start delay and vcm buffers stay schematics, with estimated route loads at the top level.
+
+| Cell | Size | Extracted wiring | Rows, extracted, at tt / ss_cold / ff_hot |
 |---|---|---|---|
 | ota | 96.0 x 170.7 um | 769 fF | gm at code 14: 29.90 / 26.70 / 31.97 uS |
 | ota_damping | 96.0 x 170.7 um | 747 fF | gm at code 14: 9.97 / 8.90 / 10.66 uS |
 | ota_negative | 99.8 x 244.7 um | 1266 fF | gm at code 14: 11.96 / 10.71 / 12.74 uS |
-| integrator_cap | 62.1 x 55.7 um | 14 fF | capacitance at 1 MHz: 4.476 / 4.919 / 4.032 pF |
+| integrator_cap | 57.5 x 55.7 um | 15 fF | capacitance at 1 MHz: 4.132 / 4.536 / 3.725 pF |
 | follower | 47.0 x 8.2 um | 15 fF | current: 2.37 / 1.75 / 3.07 uA |
 | bias_source | 149.9 x 82.6 um | 344 fF | current: 12.10 / 11.68 / 13.16 uA |
+| bandpass | 237.8 x 592.4 um | 5278 fF, 920 fF of it the core's own | f0 at code 14: 1.043 / 0.855 / 1.227 MHz (over the 1.21 MHz of its row at ff_hot); Q: 3.10 / 2.98 / 3.31 |
 
-The figures come from `signoff run signoff/CELL.toml` on each cell before the CI run. The OTAs' gm at 1 MHz lags 2.67 degrees extracted against 1.34 degrees on the schematic, which the filter's Q will show once the IP's benches read the extracted cells.
+The figures come from `signoff run signoff/CELL.toml` on each cell before the CI run.
 
-![ota](doc/layout_ota.png) ![bias_source](doc/layout_bias_source.png) ![integrator_cap](doc/layout_integrator_cap.png)
+![ota](doc/layout_ota.png) ![bias_source](doc/layout_bias_source.png) ![integrator_cap](doc/layout_integrator_cap.png) ![bandpass](doc/layout_bandpass.png)
 
 ## Runs outside CI
 

@@ -142,6 +142,8 @@ Failures met on the way:
 
 Ten samples of the pair bench in the CI run gave track_pct from 0.43 to 4.25% (mean 2.44%, sigma 1.34% over the nine that gave a value), against the architecture's mismatch budget of 0.5% sigma for tracking. A scratch study took eight ota instances at code 14 with an ideal vbias (0.957 V), inputs and outputs on 1.65 V, and the kit's mismatch libraries over seeds 1 to 10, 80 samples in all: gm is 29.91 uS with a sigma of 0.85%. Quadrupling the gate area of one group at a time (W and L both doubled, same seeds) split that variance roughly as follows: the PMOS mirrors M1/M2 about 0.51% sigma, the NMOS mirror M5/M6 about 0.51%, the input pairs nothing measurable, and about 0.45% left for the tails and the cascode bias devices (doubling the tails' L moved their current as well, so their share was not separated). Two integrators of the oscillator against two of the filter give tracking a sigma near one OTA's, so the mirrors must grow before the ten-sample row can hold with margin, and their larger gate capacitance must keep the mirror poles above the 30 MHz that the Q row asks. This is not done yet.
 
+On the extracted core, with the 4.13 pF integrator capacitor and its 2.02 kOhm lead, the ten samples at tt gave track_pct from 0.055 to 3.43% (mean 2.18%, sigma 1.03%), every sample within the 4% of tracking_mismatch, and sample 10 now finds its operating point (run build/pair_mm10_tt, extracted). The mirrors are as before, so the margin comes from the smaller systematic part, and a sample 2.6 sigma out would still miss.
+
 ## Larger OTA mirrors for matching
 
 A redesign of the OTA family for matching was drawn and signed off on its cells, but is not in the IP yet (branch wt-otamm). The scratch study of one ota's gm, repeated over seeds 1 to 30 (240 samples), gave a sigma of 1.16%, not the 0.85% of seeds 1 to 10 alone (0.846% over those 80 samples, 1.29% over seeds 11 to 30), so mirror sizes are judged on 240 samples. With mismatch switched off one device group at a time (mm_ok=0), the shares are PMOS mirrors 0.78%, NMOS mirror 0.75%, tails 0.38%, cascodes 0.18% and input pairs 0.03%. Steps measured at tt (schematic):
