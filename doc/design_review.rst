@@ -141,8 +141,8 @@ The first landed schematic was measured at tt, with short runs at ss_cold and 3.
    * - L7
      - major
      - Tracking carried a systematic 4.8% at tt: about 2.5 points from vcm, 1.74 from integrator compression, 0.73 from the negative OTA's lag, 0.40 from the integration step, less 0.36 from the filter's peak.
-     - Partly repaired. The vcm buffers (L3) and the 5 ns step (L13) take out their shares, and tracking is 1.97% at tt (run build/pair_m3_tt), inside the locked 4% but over the plan's 1.5%. Longer integrator pairs cut compression but raised the amplitude to 115 mV, because ota_negative was not scaled with them (design notes). The negative OTA's lag is not matched yet.
-     - locked row ``tracking`` at every corner (1.97, 1.74 and 2.38% at tt, ss_cold and ff_hot in the CI run, met), row ``ota_compression`` (still in ``signoff/pending``)
+     - Partly repaired. The vcm buffers (L3) and the 5 ns step (L13) take out their shares, and tracking was 1.97% at tt on the schematics (run build/pair_m3_tt). On the extracted core, with the integrator lead sized again for the extracted OTAs' lag, it is 1.95% at tt, inside the locked 4% but over the plan's 1.5%. Longer integrator pairs cut compression but raised the amplitude to 115 mV, because ota_negative was not scaled with them (design notes). The negative OTA's lag is not matched yet.
+     - locked row ``tracking`` at every corner (1.95, 1.55 and 2.69% at tt, ss_cold and ff_hot on the extracted core in the CI run named in the README, met), row ``ota_compression`` (still in ``signoff/pending``)
    * - L8
      - minor
      - The leaf schematics were device grids joined by pin labels and written by a generator.

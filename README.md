@@ -37,42 +37,42 @@ CI runs `.ci/run`, which installs what it uses, prints `signoff/pending` and cal
 
 ## Results at typical
 
-Every figure below is from the schematic (leaf cells netlisted from xschem with estimated wire loads), at tt, 27 C, 3.3 V, from the whole `.ci/run` named under CI, whose run folders lie under `build/signoff/tone/spec/BENCH/tt`; the pair, step and bias figures are at code 14. The IP's benches do not read the drawn cells yet, so no figure here is extracted (the drawn cells' own rows are under Layout), and the Verilog-A model is not built, so none comes from a model.
+Every figure below is at tt, 27 C, 3.3 V, from the whole `.ci/run` named under CI, whose run folders lie under `build/signoff/tone/spec/BENCH/tt`; the pair, step and bias figures are at code 14. The benches read the drawn cells (ota, ota_damping, ota_negative, follower, integrator_cap, bias_source) and the drawn filter core as extracted netlists, and the level shifters, comparator, start delay and vcm buffers as schematics with estimated route loads, so signoff labels these rows schematic. The Verilog-A model is not built, so no figure comes from a model.
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
-| Oscillator before the search, code 14 | 1.00096 MHz | | system |
-| Oscillator after the search | 1.0009 MHz, code 14 | 0.975 to 1.025 MHz | system |
-| Frequency error after the search | 0.09% | at most 2.5% | system |
-| Search time after enable | 137.8 us | | system |
-| Supply current, running, after done | 116.1 uA | at most 130 uA | system |
-| Oscillator frequency, code 14 | 0.99855 MHz | | pair |
-| Filter f0, small signal, oscillator held | 1.01867 MHz | | pair |
-| Oscillator against filter f0 | 1.97% | at most 4% | pair |
-| Filter Q | 3.07 | 2.25 to 3.75 | pair |
-| Tone through the filter below its small-signal peak (transient) | 0.013 dB | at most 0.5 dB | pair |
-| Oscillator at 90% of its amplitude after enable | 13.6 us | at most 50 us | pair |
-| Oscillation amplitude on node i | 72.3 mV | | pair |
-| 1 MHz ripple on the filter's vcm | 0.49 mV | at most 1 mV | pair |
-| Filter f0, live oscillator against held | 3e-6 % | at most 0.2% | pair |
-| vbias overshoot after enable | 0.004% | at most 10% | pair |
-| Largest move of node i and filter node 1 from vcm, first 5 us after enable | 58.1 and 32.7 mV | at most 100 mV | pair |
-| Filter ringing 10 us after a 20 mV step | 0.0033% | at most 1% | step |
-| Filter f0 at code 0 and code 31, largest step | 0.819 and 1.258 MHz, 1.77% | at most 0.975, at least 1.025 MHz, under 2% | trim |
-| Level shifter delay into 30 fF, and swing | 8.03 ns, 100% (the bench now adds 15 fF of switch gates and a 1 kOhm drive, not yet in a CI run: 12.5 ns at ss_cold, run build/ls3_ss) | at most 100 ns, at least 98% | level_shifter |
-| vbias, and its start-up after power-up | 0.957 V, 7.11 us | at most 20 us | bias |
+| Oscillator before the search, code 14 | 1.01619 MHz | | system |
+| Oscillator after the search | 1.00249 MHz, code 13 | 0.975 to 1.025 MHz | system |
+| Frequency error after the search | 0.25% | at most 2.5% | system |
+| Search time after enable | 136.1 us | | system |
+| Supply current, running, after done | 113.5 uA | at most 130 uA | system |
+| Oscillator frequency, code 14 | 1.01429 MHz | | pair |
+| Filter f0, small signal, oscillator held | 1.03442 MHz | | pair |
+| Oscillator against filter f0 | 1.95% | at most 4% | pair |
+| Filter Q | 3.08 | 2.25 to 3.75 | pair |
+| Tone through the filter below its small-signal peak (transient) | 0.009 dB | at most 0.5 dB | pair |
+| Oscillator at 90% of its amplitude after enable | 12.5 us | at most 50 us | pair |
+| Oscillation amplitude on node i | 65.9 mV | | pair |
+| 1 MHz ripple on the filter's vcm | 0.59 mV | at most 1 mV | pair |
+| Filter f0, live oscillator against held | 2e-5 % | at most 0.2% | pair |
+| vbias overshoot after enable | 0.019% | at most 10% | pair |
+| Largest move of node i and filter node 1 from vcm, first 5 us after enable | 67.3 and 32.0 mV | at most 100 mV | pair |
+| Filter ringing 10 us after a 20 mV step | 0.0032% | at most 1% | step |
+| Filter f0 at code 0 and code 31, largest step | 0.822 and 1.264 MHz, 1.77% | at most 0.975, at least 1.025 MHz, under 2% | trim |
+| Level shifter delay into 30 fF of route and 15 fF of switch gates, and swing | 10.7 ns, 100% | at most 100 ns, at least 98% | level_shifter |
+| vbias, and its start-up after power-up | 0.954 V, 7.19 us | at most 20 us | bias |
 | vbias from 3.0 to 3.6 V | 1.14 mV | at most 2 mV | bias |
-| M12 below and M13 above their ZTC gate voltages, worst of -20, 27 and 85 C | 75.6 and 887 mV | at least 50 mV | bias |
-| One ota's gm over -20 to 85 C, feed held at its 27 C value | 3.18% | at most 5% | bias |
-| vbias dip and recovery at the code step from 14 to 16 | 123 mV, 0.24 us | recovery at most 1 us | bias |
-| Bias source current with its divider | 12.2 uA | | bias |
-| Frequency drift, -20 to 85 C, code 14 held | 3.48% | at most 5% | drift |
-| Frequency change from 3.0 to 3.6 V, code 14 held | 2.08% (missed) | at most 2% | drift |
-| Integrator OTA compression at 80 mV | 1.99% (missed) | at most 1% | compression |
+| M12 below and M13 above their ZTC gate voltages, worst of -20, 27 and 85 C | 76.6 and 882 mV | at least 50 mV | bias |
+| One ota's gm over -20 to 85 C, feed held at its 27 C value | 3.12% | at most 5% | bias |
+| vbias dip and recovery at the code step from 14 to 16 | 189 mV, 0.43 us | recovery at most 1 us | bias |
+| Bias source current with its divider | 12.1 uA | | bias |
+| Frequency drift, -20 to 85 C, code held | 3.45% | at most 5% | drift |
+| Frequency change from 3.0 to 3.6 V, code held | 2.06% (missed) | at most 2% | drift |
+| Integrator OTA compression at 80 mV | 2.02% (missed) | at most 1% | compression |
 | Trim search, worst final error over 28 model dies | 1.81% | at most 2.5% | logic (Icarus) |
 | Unknown outputs after reset | 0 | 0 | logic (Icarus) |
 
-At the other corners, from the same CI run: the system bench trims ss_cold from 0.8175 to 1.0037 MHz (code 30) and ff_hot from 1.1787 to 0.9952 MHz (code 3), and at 27 C and 3.3 V the ss process from 0.8364 to 1.0041 MHz (code 28) and the ff process from 1.2164 to 0.9934 MHz (code 1). Tracking is 1.74% at ss_cold and 2.38% at ff_hot, and the ten mismatch samples at tt give 0.43 to 4.25%, so one sample misses and sample 10 gives no value. The trim reach is 0.668 to 1.026 MHz at ss_cold and 0.968 to 1.487 MHz at ff_hot, with largest steps of 1.75% and 1.79%. The drift bench holds code 28 within 3.06% at ss_cold and code 2 within 3.94% at ff_hot, where the oscillator's amplitude rises with temperature and the integrators compress more, and the supply moves the oscillator 2.32% at ss_cold (missed) and 1.94% at ff_hot. `make check` judges every corner and the ten-sample mismatch run, and what is not met yet is listed with its reason in `signoff/pending`.
+At the other corners, from the same CI run: the system bench trims ss_cold from 0.8349 to 1.0043 MHz (code 28) and ff_hot from 1.1859 to 0.9990 MHz (code 3), and at 27 C and 3.3 V the ss process from 0.8550 to 1.0037 MHz (code 26) and the ff process from 1.2241 to 0.9971 MHz (code 1). Tracking is 1.55% at ss_cold and 2.69% at ff_hot, and the ten mismatch samples at tt give 0.055 to 3.43% (mean 2.18%, sigma 1.03%), all within the limit. Q is 2.97 at ss_cold and 3.28 at ff_hot, where the oscillator swings 97.5 mV and the ripple on the filter's vcm is 1.07 mV, over its limit. The trim reach is 0.673 to 1.035 MHz at ss_cold and 0.965 to 1.483 MHz at ff_hot, with largest steps of 1.75% and 1.79%. The drift bench holds its code within 3.03% at ss_cold and 3.94% at ff_hot, and the supply moves the oscillator 2.26% at ss_cold (missed) and 1.96% at ff_hot. `make check` judges every corner and the ten-sample mismatch run, and what is not met yet is listed with its reason in `signoff/pending`.
 
 ## Blocks
 
