@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""Merge the fingers of Magic's extracted netlist back into multi-finger devices.
-
-Magic writes every gate stripe of a multi-finger PCell as a device of its own, and
-every end dummy as well, so an extracted ota holds 2.5 times the schematic's MOS
-instances and ngspice spends 2.5 times as long on it. Fingers of one W and L that
-share gate, bulk and both diffusion nets are written back as one device with ng
-equal to their count, w equal to their summed width and the summed diffusion areas
-and perimeters, which the kit's model takes as given for the whole device. Its
-mismatch scales with the total W times L, as that of the separate fingers does.
-Devices with all four terminals on one net carry no current and couple nothing, and
-are left out. Capacitors, resistors and every other line pass unchanged.
-
-    merge_fingers.py MAGIC_NETLIST OUT_NETLIST
-"""
+"""Merge the fingers of an extracted netlist into multi-finger devices"""
 
 import re
 import sys
@@ -42,7 +29,14 @@ def parse_device(line):
 
 
 def merge(lines):
-    """Lines of the merged netlist, and counts of devices in, out and dropped."""
+    """Lines of the merged netlist, and counts of devices in, out and dropped.
+
+    Magic writes every gate stripe of a multi-finger PCell as a device of its own, which
+    costs ngspice 2.5 times the schematic's time on an ota. Fingers of one W and L on the
+    same four nets become one device with ng fingers, their summed width and their summed
+    diffusion areas and perimeters, which the kit's model takes as given for the whole
+    device; its mismatch scales with the total W times L as the fingers' does. Dummies with
+    every terminal on one net are left out."""
     groups = {}
     order = []
     kept_in = dropped = 0
@@ -102,7 +96,7 @@ def merge(lines):
 
 def main():
     if len(sys.argv) != 3:
-        sys.exit(__doc__)
+        sys.exit("usage: merge_fingers.py MAGIC_NETLIST OUT_NETLIST")
     source, target = sys.argv[1:]
     with open(source) as handle:
         lines = handle.readlines()
