@@ -146,21 +146,21 @@ Raise en only once vdd and vdd_logic are within their ranges and clk_ref runs. T
 
 ## CI
 
-`make check` draws the six cells, runs their latch-up and spacing check, the pytest suite and the logic benches, then `signoff run` on each configuration in `signoff/`: the six drawn cells' own configurations, and signoff/tone.toml, which runs every bench at tt, ss_cold and ff_hot, the system bench also at 27 C and 3.3 V in the slow and fast processes, the ten-sample mismatch run of the pair bench and the planted faults. The table gives each bench's runs and the CPU seconds that its runs printed (`cpu_s`, or ngspice's own total where the post script stopped) in one whole `.ci/run` in a clean clone with an empty HOME, on 8 cores (schematic, commit "Run the drift bench's runs one after another in CI and give the drift and system benches 50 minutes, after three at a time overloaded CI and timed out the system run"). In that run every drawn cell ended SIGNOFF PASS, and signoff/tone.toml's specification check passed 35 of 39 items in 3,649 s of wall time; the other 4 stand in `signoff/pending`. The faults check passed 2 of 2 in 1,203 s, and the whole run ended with exit 0 after 82 minutes of wall time and about 382 CPU-minutes. This is over the 30 minutes aimed at, which stands in `signoff/pending` as cpu_budget.
+`make check` draws the six cells and the filter core, runs their latch-up and spacing check, writes their merged extracted netlists (`make extracted`), runs the pytest suite and the logic benches, then `signoff run` on each configuration in `signoff/`: the drawn cells' and the filter core's own configurations, and signoff/tone.toml, which runs every bench at tt, ss_cold and ff_hot, the system bench also at 27 C and 3.3 V in the slow and fast processes, the ten-sample mismatch run of the pair bench and the planted faults. The table gives each bench's runs and the CPU seconds that its runs printed (`cpu_s`) in one whole `.ci/run` in a clean clone with an empty HOME, on 8 cores (extracted core and cells, commit "Shorten the finger merge script's opening and keep its reasons beside the merge"). In that run every drawn cell ended SIGNOFF PASS and the filter core SIGNOFF OPEN, and signoff/tone.toml's specification check passed 35 of 39 items in 3,606 s of wall time; the other 4 stand in `signoff/pending`. The faults check was still running, on the bias fault at ss_cold, when this table was written, so the whole run's verdict and wall time are not recorded here; the same benches took about 65 minutes of wall time in an earlier whole run of this session that ended before the faults built. This is over the 30 minutes aimed at, which stands in `signoff/pending` as cpu_budget.
 
 | Bench | Runs | CPU s a run |
 |---|---|---|
-| system | 5 | 1888 (tt), 1854 and 1964 (ss_cold, and at 27 C and 3.3 V), 1695 and 1788 (ff_hot, and at 27 C and 3.3 V) |
-| pair | 13 | 335 (tt), 307 (ss_cold), 368 (ff_hot); 306 to 345 for the mismatch samples, 515 for sample 10, whose operating point failed |
-| drift | 3 | 1644, 1813, 1953, each seven or eight runs of 60 us one after another |
-| trim | 3 | 104, 101, 91 |
-| step | 3 | 21, 23, 21 |
-| bias | 3, and 3 with the bias fault | 196, 192, 161; about 1,455 with the fault planted (a run at tt outside CI) |
-| compression | 3 | 14, 17, 15 |
+| system | 5 | 1876 (tt at 27 C and 3.3 V), 1721 and 1943 (ss_cold, and at 27 C and 3.3 V), 1594 and 1776 (ff_hot, and at 27 C and 3.3 V) |
+| pair | 13 | 343 (tt), 312 (ss_cold), 403 (ff_hot); 282 to 331 for the mismatch samples |
+| drift | 3 | 1890, 1864, 1999, each seven or eight runs of 60 us one after another |
+| trim | 3 | 109, 95, 218 |
+| step | 3 | 25, 22, 21 |
+| bias | 3, and 1 with the bias fault | about 180 a run (178 at tt); 198 with the fault planted (a run at tt outside CI) |
+| compression | 3 | under 20 |
 | level_shifter | 3 | under 1 |
 | logic | 1, and 1 with the logic fault | under 1 |
 | flow | 1 | prints no CPU figure; about 150 s of wall time |
-| drawn cells | 6 configurations, 3 corners each | DRC 6 to 7 s of wall time a cell, LVS, extraction and the row a few seconds |
+| drawn cells | 7 configurations, 3 corners each | DRC 6 to 30 s of wall time a cell, LVS, extraction and the rows a few seconds |
 
 ## Documents
 
