@@ -186,7 +186,7 @@ The IP's benches now read the six drawn cells and the drawn filter core (bandpas
 - With the extracted core the trim window sat about 7% low: code 14 at 0.947 MHz in the trim bench at tt with the 4.46 pF capacitor (run build/trim_x_tt). The capacitor was narrowed to 50.4 by 54.5 um (4.13 pF), keeping its height so that the filter core's taps do not move (a 52.2 um square put the capacitor's top pin onto a vbias tap, and the drawing script stopped), and the resistor lengthened to 7.6 um (2.02 kOhm) for the same lead. At 49.9 um code 31 reached 1.045 MHz at ss_cold but code 0 only 0.973 MHz at ff_hot; at 50.4 um they are 1.035 and 0.965 MHz (trim bench, extracted). In the filter core's own configuration f0 then spans 0.855 MHz at ss_cold to 1.227 MHz at ff_hot, with Q at most 3.31 (signoff/bandpass.toml, extracted); its f0 at ff_hot is over the 1.21 of the architecture's spread budget, which leaves out temperature and supply, and stands in the pending list.
 - The oscillator's estimated node loads were raised from 20 fF to the drawn core's own wiring on n1 and n2, 46 and 35 fF, so that the two node loads stay matched. With them the pair bench at tt gave tracking 1.99%, Q 3.09 and 68.6 mV of amplitude (run build/pair_c49_tt, 49.9 um capacitor).
 - The bias bench stopped with "timestep too small" at instance A's disable and enable edges, 40 and 60 us, at nodes of the live and held sources L and H, which share nothing with A but ground (run build/bias_x_tt). Magic's unmerged netlists failed the same way, as did 10 GOhm shunts, trapezoidal integration (which stopped at 60 us instead), and driving the ota pins of L and H through 1 and 10 kOhm. Only the schematic ota on L and H ran through, and the extracted ota in the tail load of A did not matter (scratch bisection at tt). L and H serve only the operating points after the transient, so their supplies and sources are now off during it. Every bias row was then met at tt, ss_cold and ff_hot (runs build/bias_k_*). Why the extracted ota on an idle instance upsets the step control was not found.
-- The first CI run on the extracted benches failed twice. The planted bias fault no longer built: the 0.5 um M12 moved its drain strip onto a gate stub of the PMOS row, and the drawing script stopped on the crossing. The fault's patch now keeps the short device's right edge where the 4 um one had it, and the fault is caught again (bias_supply 12.16 mV at tt, 198 CPU s, run build/bias_fault_tt of a patched copy). And at ff_hot the oscillator swung 97.5 mV and the 1 MHz ripple on the filter's vcm reached 1.066 mV, over its 1 mV row, with Q at 3.28 (CI run). About 100 fF of wiring on each OTA input trunk, beside the trunk of the other input, couples the filter nodes toward vcm_buf. A longer integrator lead lowers the amplitude and the ripple: at 8.4 um (2.23 kOhm) tt gave Q 2.99, tracking 1.56% and 0.525 mV, and ss_cold Q 2.88, tracking 1.19% and an 18.0 us start (runs build/pair_r84_*), but at ff_hot the pair bench's operating point for the .ac failed: from the state the transient left, Newton, gmin and source stepping failed, and the transient fallback stopped on en. Resetting the circuit before that operating point did not help at ff_hot. At 8.0 um the same operating point failed, and at 7.8 um it converged with 1.044 mV of ripple (scratch runs at ff_hot). The lead stays at 7.6 um, and vcm_ripple stands in the pending list until the OTA input trunks are drawn apart or the vcm buffer's output impedance is lowered.
+- The planted bias fault's first layout patch did not build: the 0.5 um M12 moved its drain strip onto a gate stub of the PMOS row, and the drawing script stopped on the crossing. The fault's patch now keeps the short device's right edge where the 4 um one had it, and the fault is caught again (bias_supply 12.16 mV at tt, 198 CPU s, run build/bias_fault_tt of a patched copy). With the 2.02 kOhm lead the oscillator swings 97.5 mV at ff_hot and the 1 MHz ripple on the filter's vcm reaches 1.066 mV, over its 1 mV row, with Q at 3.28 (CI run named in the README). About 100 fF of wiring on each OTA input trunk, beside the trunk of the other input, couples the filter nodes toward vcm_buf. A longer integrator lead lowers the amplitude and the ripple: at 8.4 um (2.23 kOhm) tt gave Q 2.99, tracking 1.56% and 0.525 mV, and ss_cold Q 2.88, tracking 1.19% and an 18.0 us start (runs build/pair_r84_*), but at ff_hot the pair bench's operating point for the .ac failed: from the state the transient left, Newton, gmin and source stepping failed, and the transient fallback stopped on en. Resetting the circuit before that operating point did not help at ff_hot. At 8.0 um the same operating point failed, and at 7.8 um it converged with 1.044 mV of ripple (scratch runs at ff_hot). The lead stays at 7.6 um, and vcm_ripple stands in the pending list until the OTA input trunks are drawn apart or the vcm buffer's output impedance is lowered.
 
 ## Crossings
 
