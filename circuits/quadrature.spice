@@ -13,7 +13,7 @@ xc1 ni vss integrator_cap
 xc2 nq vss integrator_cap
 
 * hold switches
-* Until release rises node i sits on vstart, 30 mV above the divider's vcm, and node q
+* Until release rises node i sits on the buffered start offset, 30 mV above the divider's vcm, and node q
 * on vcm_buf. Release comes
 * 2.5 to 5.0 us after en (bias bench, ff_hot to ss_cold), once vbias has settled, so the first cycle starts from a known
 * offset with the tails already at their current.

@@ -22,8 +22,14 @@ xbias vdd vss en_hv enb_hv readyb vbias vcm vstart bias_source
 xbufosc vdd vss vbias en_hv enb_hv vcm vcm_osc vcm_buffer
 xbufbp vdd vss vbias en_hv enb_hv vcm vcm_bp vcm_buffer
 
+* buffered start offset for the oscillator's hold
+* The held OTAs push their currents into the node that holds i. On the divider's own tap
+* that current moved vcm, and so both buffers and the OTAs' inputs, an outer loop of gain
+* 0.66 to 0.77 that left the enabled circuit without an operating point at some samples.
+xbufstart vdd vss vbias en_hv enb_hv vstart vstart_buf vcm_buffer
+
 * oscillator and filter
-xosc vdd vss vbias vcm_osc vstart release releaseb osc_i osc_q c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b quadrature
+xosc vdd vss vbias vcm_osc vstart_buf release releaseb osc_i osc_q c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b quadrature
 xbp vdd vss vbias vcm_bp release releaseb vin bp_out lp_out c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b bandpass
 
 * input bias, about 440 kOhm to the filter's vcm
@@ -42,6 +48,7 @@ xwb vbias vss cparasitic C=50f
 xwc vcm vss cparasitic C=50f
 xwcosc vcm_osc vss cparasitic C=50f
 xwcbp vcm_bp vss cparasitic C=50f
+xwstart vstart_buf vss cparasitic C=30f
 xwen en_hv vss cparasitic C=30f
 xwenb enb_hv vss cparasitic C=30f
 xwready ready vss cparasitic C=30f
