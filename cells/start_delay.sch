@@ -47,10 +47,6 @@ N 580 300 580 400 {lab=vss}
 N 560 0 780 0 {lab=sense1}
 N 640 0 640 100 {lab=sense1}
 N 640 160 640 400 {lab=vss}
-N 700 -330 700 -400 {lab=vdd}
-N 700 -300 680 -300 {lab=vdd}
-N 680 -300 680 -400 {lab=vdd}
-N 700 -270 700 0 {lab=sense1}
 N 780 0 780 -300 {lab=sense1}
 N 780 0 780 300 {lab=sense1}
 N 820 -330 820 -400 {lab=vdd}
@@ -61,9 +57,6 @@ N 820 300 840 300 {lab=vss}
 N 840 300 840 400 {lab=vss}
 N 820 -270 820 270 {lab=readyb}
 N 820 -150 900 -150 {lab=readyb}
-N 820 -200 760 -200 {lab=readyb}
-N 760 -200 760 -300 {lab=readyb}
-N 760 -300 740 -300 {lab=readyb}
 N 820 100 960 100 {lab=readyb}
 N 960 -300 960 300 {lab=readyb}
 N 960 -300 980 -300 {lab=readyb}
@@ -112,10 +105,6 @@ N 1780 300 1780 400 {lab=vss}
 N 1760 0 1980 0 {lab=sense2}
 N 1840 0 1840 100 {lab=sense2}
 N 1840 160 1840 400 {lab=vss}
-N 1900 -330 1900 -400 {lab=vdd}
-N 1900 -300 1880 -300 {lab=vdd}
-N 1880 -300 1880 -400 {lab=vdd}
-N 1900 -270 1900 0 {lab=sense2}
 N 1980 0 1980 -300 {lab=sense2}
 N 1980 0 1980 300 {lab=sense2}
 N 2020 -330 2020 -400 {lab=vdd}
@@ -126,9 +115,6 @@ N 2020 300 2040 300 {lab=vss}
 N 2040 300 2040 400 {lab=vss}
 N 2020 -270 2020 270 {lab=releaseb}
 N 2020 -150 2100 -150 {lab=releaseb}
-N 2020 -200 1960 -200 {lab=releaseb}
-N 1960 -200 1960 -300 {lab=releaseb}
-N 1960 -300 1940 -300 {lab=releaseb}
 N 2020 100 2160 100 {lab=releaseb}
 N 2160 -300 2160 300 {lab=releaseb}
 N 2160 -300 2180 -300 {lab=releaseb}
@@ -166,13 +152,14 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MSA l=0.45u w=1u ng=1 m=1 model=s
 T {discharge switch on en, a few kOhm against RA} 50 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 400 170 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 540 -300 0 0 {name=MPA l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {weak, crowbar of the slow ramp about 1 uA} 440 -250 0 0 0.2 0.2 {}
+T {weak, crowbar of the slow ramp about 1 uA.
+No keeper: a latch on sense1 made gmin stepping
+jump the whole IP on at once, and the enabled
+operating point failed at ff_hot (design notes)} 440 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 540 300 0 0 {name=MNA l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {strong, so the ramp trips near Vthn,
 which shortens the slow delays and stretches the fast} 460 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 640 130 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 -300 0 1 {name=MFA l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {holds sense1 high once readyb is low} 600 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=MP2 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=MN2 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {readyb into 30 fF of route} 840 -250 0 0 0.2 0.2 {}
@@ -195,8 +182,6 @@ T {as MPA} 1660 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1740 300 0 0 {name=MNB l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {as MNA} 1660 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1840 130 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 -300 0 1 {name=MFB l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {as MFA} 1800 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -300 0 0 {name=MP5 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=MN5 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {releaseb into 30 fF of route} 2040 -250 0 0 0.2 0.2 {}
