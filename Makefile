@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := ota ota_damping ota_negative follower integrator_cap bias_source
 LVS_NETLISTS := $(DRAWN:%=build/lvs/%.spice)
 
-.PHONY: all netlists logic layout extracted layout-check run check test test-logic flow clean mismatch-300 check-two-cores
+.PHONY: all netlists logic layout extracted layout-check run check test test-logic flow clean mismatch-300 other-seeds check-two-cores
 
 all: netlists logic
 
@@ -105,6 +105,19 @@ mismatch-300: all extracted
 	@mkdir -p build
 	-signoff sim signoff/tone.toml pair --corner tt --samples 300 --out build/mismatch_300 > build/mismatch_300.log 2>&1
 	$(PYTHON) -m tone_measure.mismatch build/mismatch_300/spec/pair 300
+
+# Pair samples with seeds that CI never uses (90001 and on): 10 at tt and 5 each at
+# ss_cold and ff_hot, each sample's track_pct or failure in build/other_seeds/CORNER/summary.txt
+OTHER_SEEDS := tt:10 ss_cold:5 ff_hot:5
+other-seeds: all extracted
+	@mkdir -p build/other_seeds
+	@for entry in $(OTHER_SEEDS); do \
+	  corner=$${entry%%:*}; count=$${entry##*:}; \
+	  echo "== pair at $$corner, $$count samples, seed 9"; \
+	  signoff sim signoff/tone.toml pair --corner $$corner --samples $$count --seed 9 --out build/other_seeds/$$corner > build/other_seeds/$$corner.log 2>&1; \
+	  $(PYTHON) -m tone_measure.mismatch build/other_seeds/$$corner/spec/pair $$count || exit 1; \
+	  cp build/other_seeds/$$corner/spec/pair/summary.txt build/other_seeds/$$corner/summary.txt; \
+	done
 
 # The whole sign-off on two cores, with its wall time
 check-two-cores:

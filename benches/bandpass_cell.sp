@@ -41,6 +41,8 @@ clp lp_out 0 2p
 
 .control
 set num_threads=1
+* no transient fallback: an operating point that Newton, gmin and source stepping miss fails
+optran 1 1 1 0 0 0
 save v(xbp.n1) v(xbp.n2) v(vin)
 op
 let node1_v = v(xbp.n1)
@@ -58,7 +60,7 @@ meas ac f_high when gain=$&level fall=1
 let f0_mhz = f_peak / 1e6
 let q = f_peak / (f_high - f_low)
 print f0_mhz q peak_gain_db
-rusage time
+rusage all
 .endc
 
 .end

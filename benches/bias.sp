@@ -119,6 +119,8 @@ X13 d13 g13 0 0 sg13_hv_nmos w=0.6u l=20u ng=1 m=1
 
 .control
 set num_threads=1
+* no transient fallback: an operating point that Newton, gmin and source stepping miss fails
+optran 1 1 1 0 0 0
 * measure one ota's gm at the corner's own temperature and supply, for gm_ratio
 echo "gm at the corner's own temperature"
 dc vdiff -1m 1m 1m
@@ -312,5 +314,6 @@ wrdata bias_ztc_hot.txt m12_current m13_current
 set ticks = `cut -d" " -f4 /proc/self/stat | xargs -I@ cut -d" " -f4 /proc/@/stat | xargs -I@ cut -d" " -f14,15 /proc/@/stat | sed "s/ / + /" | xargs expr`
 let cpu_s = $ticks / 100
 print cpu_s
+rusage all
 .endc
 .end

@@ -14,6 +14,8 @@ XBIAS vdd_source 0 en enb readyb vbias vcm vstart bias_source
 
 .control
 set num_threads=1
+* no transient fallback: an operating point that Newton, gmin and source stepping miss fails
+optran 1 1 1 0 0 0
 save i(vsource) v(vbias) v(vcm) v(vstart) v(readyb)
 set ok = 1
 op
@@ -44,5 +46,6 @@ if $ok = 1
   let vbias_supply_mv = supply_move
   print idd_ua vbias_v vcm_v vbias_supply_mv
 end
+rusage all
 .endc
 .end

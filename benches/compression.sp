@@ -38,6 +38,8 @@ XOTA vdd 0 vbias inp inn out c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota
 
 .control
 set num_threads=1
+* no transient fallback: an operating point that Newton, gmin and source stepping miss fails
+optran 1 1 1 0 0 0
 save i(vout) v(inp) v(inn) v(vbias) v(vcm)
 set ok = 1
 
@@ -97,6 +99,7 @@ if $ok = 1
   print gm_us compression_40_pct compression_pct compression_120_pct
 end
 shell grep PPid /proc/self/status | cut -f2 | xargs -I@ grep PPid /proc/@/status | cut -f2 | xargs -I@ ps h -o cputimes -p @ | xargs echo cpu_s = | sed -e x -e G
+rusage all
 .endc
 
 .end

@@ -21,6 +21,8 @@ COUT out 0 2p
 
 .control
 set num_threads=1
+* no transient fallback: an operating point that Newton, gmin and source stepping miss fails
+optran 1 1 1 0 0 0
 save i(vfollow) v(out) v(in) v(vbias)
 set ok = 1
 op
@@ -44,5 +46,6 @@ if $ok = 1
   let gain_db = gain
   print idd_ua shift_mv gain_db
 end
+rusage all
 .endc
 .end

@@ -8,6 +8,8 @@ XCAP top 0 integrator_cap
 
 .control
 set num_threads=1
+* no transient fallback: an operating point that Newton, gmin and source stepping miss fails
+optran 1 1 1 0 0 0
 save i(vtop)
 op
 ac lin 1 1meg 1meg
@@ -21,5 +23,6 @@ if cap_pf < 0.1
 else
   print cap_pf res_ohm
 end
+rusage all
 .endc
 .end

@@ -22,6 +22,8 @@ xgoutb outb 0 cparasitic C=15f
 
 .control
 set num_threads=1
+* no transient fallback: an operating point that Newton, gmin and source stepping miss fails
+optran 1 1 1 0 0 0
 tran 0.1n 1u
 let logic_half = @vlogic[dc] / 2
 let high_half = @vdd[dc] / 2
@@ -34,5 +36,6 @@ meas tran out_low find v(out) at=990n
 let delay_ns = max(max(rise_ns, fall_ns), outb_fall_ns) * 1e9
 let swing_pct = (out_high - out_low) / supply * 100
 print delay_ns swing_pct
+rusage all
 .endc
 .end

@@ -50,6 +50,8 @@ xdut vdd 0 vbias inp inn out c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota
 
 .control
 set num_threads=1
+* no transient fallback: an operating point that Newton, gmin and source stepping miss fails
+optran 1 1 1 0 0 0
 save i(vout) i(vdd) v(inp) v(inn)
 
 * sweep the input difference by +-2 mV about zero
@@ -66,6 +68,7 @@ let gm_ac = i(vout) / (v(inp) - v(inn))
 let gm_1mhz_us = mag(gm_ac) * 1e6
 let phase_1mhz_deg = 180 / pi * cph(gm_ac)
 print gm_1mhz_us phase_1mhz_deg
+rusage all
 .endc
 
 .end

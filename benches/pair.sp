@@ -21,10 +21,11 @@
 vdd vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd_logic}
 
-* enable at 5 us through a source impedance
-* The transient starts from the operating point with the IP disabled. ven_ac holds en
-* high for the .ac's operating point only.
-ven en_low 0 dc 0 pwl(0 0 5u 0 5.002u {vdd_logic})
+* enable at 2 us, disable at 8 us and enable again at 9 us, through a source impedance
+* The first enable starts from the operating point with the IP disabled, the second from
+* 1 us off, and the start-up figures take the worse of the two. ven_ac holds en high for
+* the .ac's operating point only.
+ven en_low 0 dc 0 pwl(0 0 2u 0 2.002u {vdd_logic} 8u {vdd_logic} 8.002u 0 9u 0 9.002u {vdd_logic})
 ven_ac en_source en_low dc 0
 ren en_source en 1k
 
@@ -60,51 +61,68 @@ celectrode electrode vin 10p
 * at ff_hot.
 * For the second, live .ac the inductors are raised to 1 kH. That opens the clamp at the
 * .ac's frequencies and leaves the DC circuit, and so the operating point, unchanged.
-* Where ngspice falls back to its transient operating point (ff_hot) the open clamp lets
-* the oscillator's nodes drift during that transient, by about 1 mV at ff_hot, so the post
-* script holds vbias and vcm tightly and the oscillator's nodes within 5 mV of the held
-* operating point, which no running oscillation can meet on both nodes at once.
+* Node i is clamped 30 mV above vcm, as the IP's own hold starts it, so that the squarer
+* sits outside its hysteresis and the operating point has one solution.
 eclamp vcm_clamp 0 vcm 0 1
+vclampi vcm_start vcm_clamp 30m
 rclampi xdut.xosc.ni clampi 1e15
 rclampq xdut.xosc.nq clampq 1e15
-lclampi clampi vcm_clamp 1n
+lclampi clampi vcm_start 1n
 lclampq clampq vcm_clamp 1n
 
 * starting guesses of the enabled operating point
-* Without them, and without the clamp above, gmin and source stepping failed at ss_cold and
-* ngspice fell back to a transient operating point. Without the guesses on the vcm buffers
-* the same happened at tt, and the fallback stopped with "timestep too small". They are guesses only: Newton
-* iterates on from them to the solution.
+* They are guesses only: Newton iterates on from them, and gmin stepping starts afresh where
+* Newton fails. The bias core's mirror gate pg and vx keep Newton off the core's zero-current
+* state.
 .nodeset v(xdut.en_hv)={vdd} v(xdut.enb_hv)=0 v(xdut.ready)={vdd} v(xdut.readyb)=0
 + v(xdut.release)={vdd} v(xdut.releaseb)=0 v(xdut.vbias)=0.95 v(vcm)={vdd/2}
 + v(xdut.xosc.ni)={vdd/2} v(xdut.xosc.nq)={vdd/2} v(xdut.xbp.n1)={vdd/2} v(xdut.xbp.n2)={vdd/2}
 + v(xdut.vcm_osc)={vdd/2} v(xdut.vcm_bp)={vdd/2} v(xdut.xbufosc.zero)={vdd/2} v(xdut.xbufbp.zero)={vdd/2}
 + v(xdut.xbufosc.gate)={vdd-0.75} v(xdut.xbufbp.gate)={vdd-0.75}
 + v(xdut.xbufosc.mirror)={vdd-0.9} v(xdut.xbufbp.mirror)={vdd-0.9}
++ v(xdut.xbias.pg)={vdd-0.85} v(xdut.xbias.vx)=1.95 v(xdut.vstart_buf)={vdd/2+0.03}
 
 .control
 set num_threads=1
-* 10 GOhm from every node to ground, against the 1 TOhm of the common options
-* With 1 TOhm the .ac's operating point at tt was found neither by stepping nor by the
-* transient fallback, whose start stopped on the enable line, and an off tail stack of the
-* filter's dummy OTA went to nan. 10 GOhm, 0.1 nA at a volt, lets gmin stepping converge
-* (scratch runs at tt). The transient runs with the same shunts, so that its end and the
-* operating point stay comparable.
-option rshunt=1e10
-save v(xdut.xosc.ni) v(xdut.xosc.nq) v(xdut.xbp.n1) v(vin) v(vcm) v(xdut.vbias) v(xdut.vcm_bp) v(xdut.vcm_osc)
-tran 5n 60u 0 5n
-wrdata pair_tran.txt v(xdut.xosc.ni) v(vcm) v(xdut.xbp.n1) v(vin) v(xdut.vbias) v(xdut.vcm_bp) v(xdut.vcm_osc)
+* no transient fallback: an operating point that Newton, gmin and source stepping miss fails
+optran 1 1 1 0 0 0
+
+* disabled operating point
+* The gmin path of the whole IP is chaotic: one sample's mismatch decides whether it
+* converges. Where a factor of 10 misses, factors of 3 and 2 are tried, and the analysis
+* that follows repeats the schedule that converged. An empty listing marks a miss.
+set found = 0
+foreach factor 10 3 2
+  if $found = 0
+    option gminfactor=$factor
+    op
+    print all > operating_point.txt
+    set found = `wc -l < operating_point.txt`
+    set op_factor = $factor
+  end
+end
+echo "op_gmin_factor = $op_factor"
+
+save v(xdut.xosc.ni) v(xdut.xosc.nq) v(xdut.xbp.n1) v(vin) v(vcm) v(xdut.vbias) v(xdut.vcm_bp) v(xdut.vcm_osc) v(xdut.release)
+tran 5n 64u 0 5n
+wrdata pair_tran.txt v(xdut.xosc.ni) v(vcm) v(xdut.xbp.n1) v(vin) v(xdut.vbias) v(xdut.vcm_bp) v(xdut.vcm_osc) v(xdut.xosc.nq) v(xdut.release)
+
 * enabled operating point for the .ac, with the oscillator clamped
 let vl = @vlogic[dc]
 alter ven_ac dc = $&vl
 alter rclampi = 1k
 alter rclampq = 1k
-* Where Newton, gmin and source stepping fail (at ff_hot), ngspice finds the operating point
-* by a transient from zero with every source at its value. vcm settles last, with a time
-* constant of about 16 us, so that transient runs 150 us; the post script compares vcm and
-* vbias at the operating point with the end of the transient above.
-optran 1 1 1 100n 150u 0
-op
+set found = 0
+foreach factor 10 3 2
+  if $found = 0
+    option gminfactor=$factor
+    op
+    print all > operating_point.txt
+    set found = `wc -l < operating_point.txt`
+    set op_factor = $factor
+  end
+end
+echo "op_gmin_factor = $op_factor"
 let vbias_op = v(xdut.vbias)
 let vcm_op = v(vcm)
 let node_i_op = v(xdut.xosc.ni)
@@ -144,7 +162,8 @@ echo "node_q_live_op = $&node_q_live_op"
 ac dec 400 300k 3meg
 let gain_live = db(v(xdut.xbp.n1)/v(vin))
 wrdata pair_ac_live.txt gain_live
-echo "enable_us = 5"
-rusage time
+echo "enable_us = 2"
+echo "reenable_us = 9"
+rusage all
 .endc
 .end

@@ -56,10 +56,12 @@ clp lp_out 0 2p
 
 .control
 set num_threads=1
+* no transient fallback: an operating point that Newton, gmin and source stepping miss fails
+optran 1 1 1 0 0 0
 save v(xbp.n1)
 tran 5n 60u 0 20n
 wrdata step_tran.txt v(xbp.n1)
 echo "step_us = 30"
-rusage time
+rusage all
 .endc
 .end

@@ -95,14 +95,10 @@ set num_threads=1
 * nor by the transient fallback (CI run of the schematic).
 option rshunt=1e11
 save v(xbp.n1) v(xbp.n2) v(vin) v(vcm) v(vbias)
-* Newton, gmin and source stepping fail at 5 of the 32 codes at ss_cold and at most codes
-* at ff_hot. There ngspice falls back to a transient from zero with every source at its
-* value (optran). Its slowest part, vcm through its divider and the electrode network,
-* settles with a time constant of about 16 us at ss_cold (10 us, the default, left vcm
-* 370 mV low, 100 us 1.2 mV), so it runs 150 us, and the end of the run checks it against
-* 300 us. Skipping the stepping to save its time stopped the transient with "timestep too
-* small" at tt.
-optran 1 1 1 100n 150u 0
+* no transient fallback: an operating point that Newton, gmin and source stepping miss fails
+* The gmin path is chaotic, so where a factor of 10 misses, factors of 3 and 2 are tried,
+* and the .ac repeats the schedule that converged. An empty listing marks a miss.
+optran 1 1 1 0 0 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let vl = @vdd[dc]
   let value = $code
@@ -116,19 +112,22 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vb2 dc = $&v2
   alter vb3 dc = $&v3
   alter vb4 dc = $&v4
+  set found = 0
+  foreach factor 10 3 2
+    if $found = 0
+      option gminfactor=$factor
+      op
+      print all > operating_point.txt
+      set found = `wc -l < operating_point.txt`
+      set op_factor = $factor
+    end
+  end
+  echo "op_gmin_factor = $op_factor"
   ac dec 200 300k 3meg
   let gain = db(v(xbp.n1) / v(vin))
   wrdata trim_ac_$code gain
   destroy all
 end
-* settling of the operating point at code 31: the 150 us fallback against one of 300 us
-op
-wrdata trim_op_150 v(vcm) v(xbp.n1) v(xbp.n2) v(vbias)
-destroy all
-optran 1 1 1 100n 300u 0
-op
-wrdata trim_op_300 v(vcm) v(xbp.n1) v(xbp.n2) v(vbias)
-destroy all
-rusage time
+rusage all
 .endc
 .end

@@ -20,6 +20,17 @@ def test_mean_sigma_and_misses(tmp_path):
     assert "mean 2.833 %, sigma 1.756 %" in text
     assert "no value: tt_sample_3" in text
     assert "over the limit: tt_sample_4 4.500 %" in text
+    assert "tt_sample_1: 1.000 %" in text
+    assert "tt_sample_3: no value" in text
+
+
+def test_samples_of_any_corner_are_read(tmp_path):
+    for index, value in ((90001, 2.0), (90002, 3.0)):
+        sample = tmp_path / f"ff_hot_sample_{index}"
+        sample.mkdir()
+        (sample / "post.log").write_text(f"track_pct = {value}\n")
+    text = mismatch.summary(mismatch.read_samples(tmp_path), 2)
+    assert "ff_hot_sample_90002: 3.000 %" in text
 
 
 def test_missing_samples_fail(tmp_path):

@@ -330,14 +330,7 @@ def test_code_at_reads_lsb_first():
 
 # Run logs
 
-def test_run_log_refuses_a_transient_operating_point(tmp_path):
-    from tone_measure.bench import run_log
-    (tmp_path / "run.log").write_text("Note: Starting source stepping\nNote: Transient op started\n")
-    with pytest.raises(MeasureError):
-        run_log(tmp_path)
-
-
-def test_run_log_reads_a_converged_run_and_needs_the_file(tmp_path):
+def test_run_log_reads_a_run_and_needs_the_file(tmp_path):
     from tone_measure.bench import run_log
     with pytest.raises(MeasureError):
         run_log(tmp_path)
@@ -345,11 +338,27 @@ def test_run_log_reads_a_converged_run_and_needs_the_file(tmp_path):
     assert "completed" in run_log(tmp_path)
 
 
-def test_run_log_takes_a_transient_operating_point_where_the_bench_checks_it(tmp_path):
-    from tone_measure.bench import run_log, transient_ops
-    (tmp_path / "run.log").write_text("Note: Transient op started\nNote: Transient op started\n")
-    assert transient_ops(run_log(tmp_path, transient_op=True)) == 2
-    assert transient_ops("Note: Dynamic gmin stepping completed\n") == 0
+def test_fallbacks_are_counted(tmp_path):
+    from tone_measure.bench import op_fallbacks
+    assert op_fallbacks("Note: Transient op started\nNote: Transient op started\n") == 2
+    assert op_fallbacks("Note: Dynamic gmin stepping completed\n") == 0
+
+
+def test_gmin_schedules_take_the_hardest_point_and_need_a_known_one():
+    from tone_measure.bench import op_schedules
+    assert op_schedules("op_gmin_factor = 10\nop_gmin_factor = 3\nop_gmin_factor = 10\n") == 2
+    assert op_schedules("op_gmin_factor = 2\nop_gmin_factor = 10\n") == 3
+    with pytest.raises(MeasureError):
+        op_schedules("op_gmin_factor = 5\n")
+    with pytest.raises(MeasureError):
+        op_schedules("Total iterations = 12\n")
+
+
+def test_newton_iterations_take_the_last_total_and_need_one():
+    from tone_measure.bench import newton_iterations
+    assert newton_iterations("Total iterations = 120\nTotal iterations = 4711\n") == 4711
+    with pytest.raises(MeasureError):
+        newton_iterations("Total analysis time (seconds) = 3.2\n")
 
 
 def test_read_point_takes_the_values_of_one_row(tmp_path):

@@ -16,22 +16,41 @@ def run_folder():
     return folder
 
 
-def run_log(folder, transient_op=False):
-    """The ngspice log of the run. An operating point from ngspice's transient fallback is
-    the end of a transient, not a converged solution, so a run that used one is refused
-    unless the bench checks that transient's settling itself (transient_op=True)."""
+def run_log(folder):
+    """The ngspice log of the run."""
     path = folder / "run.log"
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
-    text = path.read_text(errors="replace")
-    if "Transient op started" in text and not transient_op:
-        raise MeasureError("an operating point is ngspice's transient fallback, not a converged solution")
-    return text
+    return path.read_text(errors="replace")
 
 
-def transient_ops(log):
-    """How many operating points of a run came from ngspice's transient fallback."""
+def op_fallbacks(log):
+    """How many operating points of a run came from ngspice's transient fallback. The
+    benches switch that fallback off, so a count above zero means a deck lost its optran line."""
     return log.count("Transient op started")
+
+
+GMIN_SCHEDULES = (10, 3, 2)
+
+
+def op_schedules(log):
+    """The most gmin schedules that any operating point of a run needed: 1 where the usual
+    factor of 10 always converged, up to 3."""
+    found = re.findall(r"^op_gmin_factor = (\S+)\s*$", log, re.M)
+    if not found:
+        raise MeasureError("the log names no gmin schedule")
+    try:
+        return max(GMIN_SCHEDULES.index(int(float(value))) + 1 for value in found)
+    except ValueError:
+        raise MeasureError(f"an unknown gmin schedule in {found}") from None
+
+
+def newton_iterations(log):
+    """Newton iterations of an ngspice run, from the lines that rusage all prints."""
+    found = re.findall(r"Total iterations = (\d+)", log)
+    if not found:
+        raise MeasureError("the log has no rusage iteration line")
+    return int(found[-1])
 
 
 def cpu_seconds(log):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 
 from . import waveform
-from .bench import main, report, run_log
+from .bench import main, newton_iterations, op_fallbacks, report, run_log
 from .waveform import MeasureError
 
 MARGIN_TEMPERATURES = (-20, 27, 85)
@@ -132,6 +132,8 @@ def measure(folder):
     dip, recovery = dip_and_recovery(t, vbias, step)
     report("code_dip_mv", dip * 1e3)
     report("code_recovery_us", recovery * 1e6)
+    report("op_fallbacks", op_fallbacks(log))
+    report("newton_iterations", newton_iterations(log))
 
 
 if __name__ == "__main__":

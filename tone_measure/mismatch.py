@@ -11,7 +11,7 @@ LIMIT = 4.0
 
 def read_samples(folder):
     """track_pct of each sample folder, or None where the sample gave no value."""
-    samples = sorted(Path(folder).glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    samples = sorted(Path(folder).glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     values = {}
     for sample in samples:
         log = sample / "post.log"
@@ -37,6 +37,7 @@ def summary(values, expected):
     ]
     lines += [f"no value: {name}" for name in failed]
     lines += [f"over the limit: {name} {values[name]:.3f} %" for name in over]
+    lines += [f"{name}: " + ("no value" if value is None else f"{value:.3f} %") for name, value in values.items()]
     return "\n".join(lines) + "\n"
 
 

@@ -5,17 +5,17 @@ import math
 import numpy
 
 from . import waveform
-from .bench import cpu_seconds, main, report, run_log, transient_ops
+from .bench import cpu_seconds, main, newton_iterations, op_fallbacks, op_schedules, report, run_log
 
 START_WINDOW = 5e-6
+# The held offset is read over the last HELD_WINDOW before the first release.
+HELD_WINDOW = 0.2e-6
 # The .ac's operating point must be the running IP that the transient ends in: vbias within
 # 1% and vcm within 1 mV of their values over the transient's last 20 us.
 VBIAS_OP_PCT = 1.0
 VCM_OP_V = 1e-3
-# The live .ac must run at the held .ac's operating point. The shared nodes must match
-# closely. The oscillator's nodes may drift a little where the operating point comes from
-# ngspice's transient fallback, but a running oscillation of 50 mV or more cannot keep
-# both quadrature nodes within 5 mV of the held point.
+# The live .ac must run at the held .ac's operating point. A running oscillation of 50 mV
+# or more cannot keep both quadrature nodes within 5 mV of the held point.
 LIVE_VBIAS_PCT = 0.1
 LIVE_VCM_V = 1e-4
 LIVE_NODE_V = 5e-3
@@ -51,26 +51,42 @@ def difference_pct(reference, value):
     return abs(value - reference) / reference * 100
 
 
+def held_offsets(t, node_i, node_q, vcm, release, enable):
+    """Offsets of nodes i and q from vcm while held, just before the first release after enable."""
+    t = numpy.asarray(t, float)
+    edges = waveform.crossings(t, release, float(numpy.max(release)) / 2)
+    edges = edges[edges > enable]
+    if len(edges) == 0:
+        raise waveform.MeasureError("release never rises after enable")
+    inside = (t >= edges[0] - HELD_WINDOW) & (t < edges[0])
+    if numpy.count_nonzero(inside) < 3:
+        raise waveform.MeasureError("too few points before the release")
+    offset_i = float(numpy.mean(node_i[inside] - vcm[inside]))
+    offset_q = float(numpy.mean(node_q[inside] - vcm[inside]))
+    return offset_i, offset_q, float(edges[0] - enable)
+
+
 def measure(folder):
-    log = run_log(folder, transient_op=True)
-    enable = waveform.log_value(log, "enable_us") * 1e-6
-    t, (node, vcm, filtered, vin, vbias, vcm_filter, vcm_oscillator) = waveform.read_columns(folder / "pair_tran.txt", 7)
+    log = run_log(folder)
+    enables = [waveform.log_value(log, name) * 1e-6 for name in ("enable_us", "reenable_us")]
+    enable = enables[-1]
+    t, (node, vcm, filtered, vin, vbias, vcm_filter, vcm_oscillator, node_q, release) = waveform.read_columns(folder / "pair_tran.txt", 9)
     stop = t[-1]
     window = stop - 20e-6
     if window <= enable:
         raise waveform.MeasureError("the run ends too soon after enable")
 
-    # oscillator frequency and start-up
+    # oscillator frequency and start-up after the last enable
     centre = float(node[t >= window].mean())
     f_osc = waveform.frequency(t, node, centre, start=window)
     start, amplitude = waveform.settle_time(t, node, centre, start=enable)
 
-    # start-up transient after enable
+    # start-up transient after each enable, the first from the disabled operating point
     settled = float(vbias[t >= window].mean())
-    early = enable + START_WINDOW
-    overshoot = waveform.overshoot_pct(t, vbias, settled, enable, early)
-    excursion_i = waveform.excursion(t, node, vcm, enable, early)
-    excursion_bp = waveform.excursion(t, filtered, vcm, enable, early)
+    overshoot = max(waveform.overshoot_pct(t, vbias, settled, edge, edge + START_WINDOW) for edge in enables)
+    excursion_i = max(waveform.excursion(t, node, vcm, edge, edge + START_WINDOW) for edge in enables)
+    excursion_bp = max(waveform.excursion(t, filtered, vcm, edge, edge + START_WINDOW) for edge in enables)
+    held_i, held_q, release_after = held_offsets(t, node, node_q, vcm, release, enables[0])
 
     # the .ac's operating point against the end of the transient
     vbias_op = waveform.log_value(log, "vbias_op")
@@ -129,7 +145,12 @@ def measure(folder):
     report("buffer_current_bp_ua", waveform.log_value(log, "buffer_current_bp_a") * 1e6)
     report("vbias_op_shift_pct", vbias_shift)
     report("vcm_op_shift_mv", vcm_shift * 1e3)
-    report("transient_ops", transient_ops(log))
+    report("held_i_mv", held_i * 1e3)
+    report("held_q_mv", held_q * 1e3)
+    report("release_us", release_after * 1e6)
+    report("op_fallbacks", op_fallbacks(log))
+    report("op_schedules", op_schedules(log))
+    report("newton_iterations", newton_iterations(log))
     report("cpu_s", cpu_seconds(log))
 
 

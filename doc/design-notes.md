@@ -204,3 +204,12 @@ Each block's shortest bench ran once at six crossings of the ranges, outside CI,
 The level shifter switched within 6.6 and 6.7 ns at sf and fs. The largest trim step was 1.76 to 1.80% everywhere.
 
 Slow transistors with low-resistance passives is the one crossing where the IP misses. The feed of the bias source is a Vgs over rppd, and there both its factors raise it: vbias rises to 1.057 V, one ota's gm to 1.117 times tt, and with the cap_cmim 10% low the filter runs at 1.257 MHz at code 14, so code 0 reaches only 1.012 MHz (run build/cross_trim_ss_passives_bcs). Covering both passive crossings at 0.975 and 1.025 MHz needs a ratio of 1.574 between code 31 and code 0 from the figures above, against 1.554 for the base of 56 steps. A base of 50 steps would give 1.62, but its step at code 0 would be the full 2% of the trim_step row, with no room for the segments' mismatch, so a wider code alone is no repair. The feed must follow the transistors more than the resistor. This is not repaired yet, and the crossing stands in the pending list.
+
+## Enabled operating point
+
+The review found the enabled IP without an operating point at two of fourteen mismatch samples with seeds other than CI's. A scratch deck that takes only the pair bench's enabled operating point (oscillator clamped, no transient fallback) ran it over seeds 70001 to 70010, 80001 to 80010 and 90001 to 90010 at tt, ss_cold and ff_hot, 90 samples in all, about 20 s a sample. Failures met on the way:
+- The pair bench's 10 GOhm node shunt made it worse: 4 of 14 samples (seeds 7 and 8, tt) failed with it and none with the common 1 TOhm.
+- ngspice's `optran` command takes Newton's own first iteration as its first flag, so `optran 0 1 1 0 0 0` skips plain Newton altogether and leaves every point to gmin stepping. The benches use `optran 1 1 1 0 0 0`: Newton, gmin stepping and source stepping, and no transient fallback.
+- After the buffered start offset went in, 20 of 88 samples failed, and at ff_hot every sample of seed 8 failed dynamic gmin stepping. The bias source, start delay and enable shifter alone converged (30 of 30 at ff_hot), and so did a lone OTA; adding either the oscillator or the filter made every ff_hot sample of seed 8 fail.
+- Stepping the shunt on every node from 1 MOhm to 1 TOhm on a failing sample showed why. Under a heavy shunt the weak pull-up of the start delay's sense node loses, ready stays low and the whole IP stays off; between 3 and 10 MOhm ready flips and the whole IP switches on in one step, which Newton cannot follow. The keeper on each sense node (a weak PMOS from readyb back onto sense1) made that flip a latch, a fold on the gmin path. Without the keepers 9 of 10 failing samples converged, and 85 of 90 over the whole set. The ramps fall monotonically and cross the trip point at about 1.6 V/us, so the sense stages need no hysteresis; the delays stayed 0.556 and 2.544 us at ff_hot (scratch start run). A stronger sense pull-up (0.6 by 1 um) gave no further gain (82 of 90).
+- The remaining misses move from sample to sample with any small change (a 100 GOhm shunt, a gmin factor of 3, the squarer out of its hysteresis) and are chaotic, not tied to one block. The inputs of the OTAs' off trim segments float on leakage: their sources moved 60 mV between 10 and 100 GOhm of shunt. With node i clamped 30 mV above vcm, as the hold starts it, the squarer sits outside its hysteresis and the clamped point has one solution. A gmin factor of 3 found 9 of the 10 points that the factor of 10 missed. Every bench that takes a whole-IP operating point therefore tries factors of 10, 3 and 2 in turn, marks a miss by an empty listing of the solution, and lets the analysis that follows repeat the schedule that converged.
