@@ -71,6 +71,9 @@ iinjstart 0 xdut.vstart dc 0 ac 0
 set num_threads=1
 * Refuse ngspice's transient fallback, so that a failed operating point fails the run.
 optran 0 1 1 0 0 0
+* Shunt every node with 10 GOhm, as the pair bench does. With the common 1 TOhm the
+* enabled operating point at ff_hot was found neither by gmin nor by source stepping.
+option rshunt=1e10
 
 * loop gain of the oscillator's and the filter's buffers
 ac dec 50 10k 3g

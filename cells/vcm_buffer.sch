@@ -237,5 +237,5 @@ T {Measured on the schematic
 current: 5.22 uA at tt, 3.92 uA at ss_cold, 6.65 uA at ff_hot (cell alone)
 offset against the divider: +0.56 mV at tt, +0.43 mV at ss_cold, +0.74 mV at ff_hot (cell alone)
 output impedance at 1 MHz into 1.1 pF: 1.67, 2.14 and 1.44 kOhm at tt, ss_cold and ff_hot (cell alone)
-phase margin in the IP at code 14 (stability bench): vcm_osc 77.4 and 76.1 deg, vcm_bp 75.4 and 77.3 deg,
-vstart_buf 87.5 and 60.7 deg at tt and ss_cold; cell alone into 0.8 and 1.1 pF at ff_hot 68.5 and 63.4 deg} 0 560 0 0 0.2 0.2 {}
+phase margin in the IP at code 14 (stability bench) at tt, ss_cold and ff_hot:
+vcm_osc 77.4, 76.3 and 68.2 deg, vcm_bp 75.4, 77.5 and 65.0 deg, vstart_buf 87.8, 61.2 and 92.3 deg} 0 560 0 0 0.2 0.2 {}

@@ -79,13 +79,13 @@ Beyond 1 by 1 um the gain is small, because MP6 can take no more than the first 
 | Output impedance at 1 MHz into 1.1 pF | 1.67 kOhm | 2.14 kOhm | 1.44 kOhm | cell alone |
 | The same, previous cell | 1.88 kOhm | 2.61 kOhm | 1.47 kOhm | cell alone |
 | Phase margin into 30 fF, 0.8 pF, 1.1 pF (gate break) | 91.3, 78.1, 74.4 deg | 65.0, 77.3, 77.2 deg | 93.3, 68.5, 63.4 deg | cell alone |
-| Phase margin, crossover, gain margin of vcm_osc | 77.4 deg, 10.3 MHz, 19.9 dB | 76.1 deg, 11.4 MHz, 16.4 dB | no operating point | IP, build/stab1_CORNER |
-| The same of vcm_bp | 75.4 deg, 9.0 MHz, 21.4 dB | 77.3 deg, 9.8 MHz, 17.9 dB | no operating point | IP, build/stab1_CORNER |
-| The same of vstart_buf | 87.5 deg, 18.9 MHz, 14.4 dB | 60.7 deg, 24.3 MHz, 10.5 dB | no operating point | IP, build/stab1_CORNER |
+| Phase margin, crossover, gain margin of vcm_osc | 77.4 deg, 10.2 MHz, 19.9 dB | 76.3 deg, 11.3 MHz, 16.5 dB | 68.2 deg, 9.2 MHz, 24.1 dB | IP, build/stab2_CORNER |
+| The same of vcm_bp | 75.4 deg, 9.0 MHz, 21.4 dB | 77.5 deg, 9.7 MHz, 18.0 dB | 65.0 deg, 8.3 MHz, 25.4 dB | IP, build/stab2_CORNER |
+| The same of vstart_buf | 87.8 deg, 18.8 MHz, 14.5 dB | 61.2 deg, 24.1 MHz, 10.6 dB | 92.3 deg, 12.2 MHz, 20.4 dB | IP, build/stab2_CORNER |
 
 The supply current is about 0.8 uA above the previous cell's 4.41 uA at tt: 0.33 uA in the follower, 0.36 uA in MP5 and M9, and a sink that settles slightly higher. The start buffer's margin at ss_cold reads only 0.7 degrees above its row, where the injection reads low (see the method table); the gate break gives 65.0 degrees into 30 fF on the cell alone.
 
-At ff_hot the stability bench found no enabled operating point: gmin stepping failed and source stepping stopped at a supply of 0.42 V. With MP6 at 0.3 by 2 um the same bench converged by source stepping and read 68.7, 65.5 and 92.8 degrees (IP, run build/stab_f2_ff_hot), but that clamp left node i 402 mV above vcm after the first enable. MP6 at 0.3 by 1, 0.5 by 1, 1 by 1 and 3 by 1 um all lost the operating point, and guesses on the new nodes did not help (runs build/stab_f3n_ff_hot, build/stab_f5_ff_hot, build/stab_f6_ff_hot). This is open.
+With the common 1 TOhm shunt the stability bench found no enabled operating point of the new cell at ff_hot: gmin stepping failed and source stepping stopped at a supply of 0.42 V (run build/stab1_ff_hot). MP6 causes it: without MP6 source stepping converges, as it does for the previous cell (scratch operating points, runs build/op_g1_ff and build/op_g3_ff). MP6 at 0.3 by 2 um converged once, but that clamp left node i 402 mV above vcm after the first enable, and 0.3 by 1, 0.5 by 1, 1 by 1 and 3 by 1 um all failed, with or without guesses on the new nodes. Starting with a plain Newton iteration (`optran 1 1 1 0 0 0`) did not help. The bench therefore shunts every node with 10 GOhm, as the pair bench does, and gmin stepping fails but source stepping converges at ff_hot (run build/stab_shunt_ff). The shunt moves the tt figures by less than 0.3 degrees (build/stab1_tt against build/stab2_tt).
 
 ## Enabled operating point
 
@@ -95,7 +95,7 @@ The enabled operating point of the pair bench's IP without the transient fallbac
 |---|---|---|
 | tt | yes | dynamic gmin stepping |
 | ss_cold | yes | dynamic gmin stepping |
-| ff_hot | no | gmin and source stepping failed |
+| ff_hot | no | gmin and source stepping failed (source stepping stopped at 0.42 V) |
 | ff_hot, previous cell | yes | source stepping, after gmin stepping failed |
 | tt, mismatch seeds 90001 to 90005 | 5 of 5 | dynamic gmin stepping |
 
@@ -108,4 +108,12 @@ The largest distance from the divider's vcm in the first 5 us after each enable,
 | Corner | Node i, first enable | Filter node 1, first enable | Node i, re-enable | Filter node 1, re-enable |
 |---|---|---|---|---|
 | tt | +183.0 mV | +164.2 mV | +50.2 mV | -44.0 mV |
+| ss_cold | +167.1 mV | +143.3 mV | +54.0 mV | -58.5 mV |
 | ff_hot | +198.4 mV | +191.8 mV | +52.6 mV | +34.5 mV |
+| tt, previous cell | +172.3 mV | +217.3 mV | -51.9 mV | -47.3 mV |
+| ss_cold, previous cell | +124.0 mV | +145.7 mV | -52.2 mV | -51.9 mV |
+| ff_hot, previous cell | +230.8 mV | +302.5 mV | +53.8 mV | -41.8 mV |
+
+The runs are build/start_f3_CORNER for the new cell and build/start_t0_CORNER and build/start0_ff_hot for the previous one. The re-enable figures of about 50 mV come from the oscillation itself, which release starts inside the 5 us window (2.56 us after en at ff_hot, 3.77 us at tt), and from the vbias dip of the previous cell 1.2 to 1.6 us after en.
+
+The first enable is still over the 100 mV of its rows at every corner, and at tt and ss_cold node i moves further than with the previous cell. The cause was found in a run that saves the sink's nodes (tt, run build/start_f3d_tt). While disabled, the output gate sits at vdd. When vbias rises the gate falls towards its working level, and C2 pulls the sink gate 0.33 V below ground, so M4 carries nothing until the first stage has switched fully and MP6 lifts the sink gate 0.4 us later, when M4 briefly sinks 13 uA. When the gate then falls to its working level, C2 pulls the sink gate down again and M4 stays off for about 1 us (4.1 to 5.0 us in that run), so the output cannot be pulled down either. R2 and C2 restore the sink gate with a time constant of about 0.45 us. A smaller R2 restores it faster, but 500 kOhm raised the output impedance at 1 MHz at ff_hot to 1.55 kOhm and 300 kOhm to 1.69 kOhm, over the 1.47 kOhm of the previous cell (cell alone). The start of the sink gate has to be decoupled from the output gate's first swing before the start rows can be met. This is open.
