@@ -16,13 +16,13 @@
 
 .param vdd=3.3 vdd_logic=1.2
 
-* supplies and enable
+* apply the supplies and enable
 vdd vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd_logic}
 ven en_source 0 {vdd_logic}
 ren en_source en 1k
 
-* code 14 from logic-level drivers
+* set code 14 from logic-level drivers
 vhigh code_high 0 {vdd_logic}
 rc0 0 code0 1k
 rc1 code_high code1 1k
@@ -32,7 +32,7 @@ rc4 0 code4 1k
 
 xdut vdd vdd_logic 0 en code0 code1 code2 code3 code4 vin osc_i osc_q bp_out lp_out vcm osc_clk tone_analog
 
-* pin loads and electrode network, as in the pair bench
+* load the pins and the electrode network as the pair bench does
 cosci osc_i 0 2p
 coscq osc_q 0 2p
 cbp bp_out 0 2p
@@ -41,7 +41,7 @@ cclk osc_clk 0 20f
 relectrode osc_i electrode 10k
 celectrode electrode vin 10p
 
-* oscillator held on a bench copy of vcm through 1 kOhm, as in the pair bench's .ac
+* hold the oscillator on a bench copy of vcm through 1 kOhm, as the pair bench's .ac does
 * The copy follows vcm at DC only. A copy that also followed the test signal drove the
 * oscillator nodes with it, and their OTAs coupled it onto vcm_osc past the buffer.
 esense vcm_sense 0 vcm 0 1
@@ -51,15 +51,14 @@ eclamp vcm_clamp 0 vcm_slow 0 1
 rclampi xdut.xosc.ni vcm_clamp 1k
 rclampq xdut.xosc.nq vcm_clamp 1k
 
-* test currents into the buffer inputs
+* drive test currents into the buffer inputs
 * Each buffer is a unity-gain follower, so its loop gain is T = H / (1 - H) with
 * H = v(out) / v(in), whatever drives its input. The divider taps are driven by
 * current, which leaves the IP's netlist and operating point untouched.
 iinjcm 0 vcm dc 0 ac 1
 iinjstart 0 xdut.vstart dc 0 ac 0
 
-* starting guesses of the enabled operating point, those of the pair bench and the
-* start buffer's
+* guess the enabled operating point as the pair bench does
 .nodeset v(xdut.en_hv)={vdd} v(xdut.enb_hv)=0 v(xdut.ready)={vdd} v(xdut.readyb)=0
 + v(xdut.release)={vdd} v(xdut.releaseb)=0 v(xdut.vbias)=0.95 v(vcm)={vdd/2}
 + v(xdut.xosc.ni)={vdd/2} v(xdut.xosc.nq)={vdd/2} v(xdut.xbp.n1)={vdd/2} v(xdut.xbp.n2)={vdd/2}
@@ -75,7 +74,7 @@ optran 0 1 1 0 0 0
 * enabled operating point at ff_hot was found neither by gmin nor by source stepping.
 option rshunt=1e10
 
-* loop gain of the oscillator's and the filter's buffers
+* measure the loop gain of the oscillator's and the filter's buffers
 ac dec 50 10k 3g
 let h_osc = v(xdut.vcm_osc) / v(vcm)
 let h_bp = v(xdut.vcm_bp) / v(vcm)
@@ -85,7 +84,7 @@ let bp_re = real(h_bp)
 let bp_im = imag(h_bp)
 wrdata stability_vcm.txt osc_re osc_im bp_re bp_im
 
-* loop gain of the start buffer
+* measure the loop gain of the start buffer
 alter iinjcm acmag = 0
 alter iinjstart acmag = 1
 ac dec 50 10k 3g
