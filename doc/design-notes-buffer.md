@@ -117,3 +117,25 @@ The largest distance from the divider's vcm in the first 5 us after each enable,
 The runs are build/start_f3_CORNER for the new cell and build/start_t0_CORNER and build/start0_ff_hot for the previous one. The re-enable figures of about 50 mV come from the oscillation itself, which release starts inside the 5 us window (2.56 us after en at ff_hot, 3.77 us at tt), and from the vbias dip of the previous cell 1.2 to 1.6 us after en.
 
 The first enable is still over the 100 mV of its rows at every corner, and at tt and ss_cold node i moves further than with the previous cell. The cause was found in a run that saves the sink's nodes (tt, run build/start_f3d_tt). While disabled, the output gate sits at vdd. When vbias rises the gate falls towards its working level, and C2 pulls the sink gate 0.33 V below ground, so M4 carries nothing until the first stage has switched fully and MP6 lifts the sink gate 0.4 us later, when M4 briefly sinks 13 uA. When the gate then falls to its working level, C2 pulls the sink gate down again and M4 stays off for about 1 us (4.1 to 5.0 us in that run), so the output cannot be pulled down either. R2 and C2 restore the sink gate with a time constant of about 0.45 us. A smaller R2 restores it faster, but 500 kOhm raised the output impedance at 1 MHz at ff_hot to 1.55 kOhm and 300 kOhm to 1.69 kOhm, over the 1.47 kOhm of the previous cell (cell alone). The start of the sink gate has to be decoupled from the output gate's first swing before the start rows can be met. This is open.
+
+Three further changes were tried on the new cell and not kept (cell alone for the impedance, IP start deck for the excursions):
+
+- A smaller follower current limits how far C2 can pull the sink gate down, to the follower current times R2 (0.33 uA and 0.33 V in the run above). A 0.3 by 20 um M12 (about 0.07 uA) put the follower's output pole near 10 MHz: 60.0 degrees at tt and 52.8 degrees at ff_hot into 1.1 pF, and 1.54 kOhm at 1 MHz at ff_hot.
+- R2 at 340 kOhm with C2 at 1.09 pF keeps the corner and the impedance (1.45 kOhm at ff_hot) and limits the same pull to a third, but the start buffer's output then moved 160 mV after release at tt and node i 116 mV below vcm after the re-enable (run build/start_k1_tt).
+- A class-A part of the sink on vbias (four or five tail units beside the class-AB M4 with a smaller MP5) sinks at once when vbias rises, but raised the impedance at 1 MHz at ff_hot to 1.50 and 1.63 kOhm and the current to 5.8 and 5.6 uA at tt.
+
+## Pair bench at ff_hot
+
+The pair bench's own figures at ff_hot, with its 10 GOhm shunt (runs build/pair1_ff_hot with the new cell, and the previous cell in a copy of this branch, both with the start buffer):
+
+| Figure | Previous cell | New cell |
+|---|---|---|
+| vcm_ripple_mv, 1 MHz ripple on vcm_bp | 1.0665 mV | 1.1045 mV |
+| excursion_i_mv, node i in the first 5 us | 78.6 mV | 115.5 mV |
+| excursion_bp_mv, filter node 1 in the first 5 us | 68.0 mV | 84.8 mV |
+| amp_mv, oscillation amplitude | 97.6 mV | 98.4 mV |
+| track_pct | 2.69% | 2.73% |
+| buffer_current_bp_ua (M3 and M4 only) | 5.67 uA | 5.81 uA |
+| transient_ops | | 0 |
+
+The ripple rose 3.6% although the buffer's output impedance at the oscillator's 1.18 MHz fell from about 1.73 to 1.67 kOhm in the IP (scratch .ac at ff_hot with a test current into vcm_bp), so the ripple is not set by the small-signal impedance alone; the cause was not traced. With the pair bench's shunt the new cell misses startup_excursion_oscillator at ff_hot, which the previous cell met. The bench's figure buffer_current reads M3 and M4 only and leaves out the new branches (M9 and M12, about 0.8 uA at ff_hot).
