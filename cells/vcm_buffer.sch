@@ -65,7 +65,7 @@ N 600 90 600 70 {lab=gate}
 C {devices/lab_pin.sym} 600 70 0 0 {name=l20 lab=gate}
 N 600 150 600 170 {lab=zero}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l21 lab=zero}
-T {Miller capacitor, 0.22 pF: worst phase margin 63.9 deg
+T {Miller capacitor, 0.22 pF: worst phase margin 63.4 deg
 over 0.03 to 1.1 pF at the three corners (cell alone);
 0.18 pF gave 57.0 deg} 620 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 600 300 0 0 {name=R1 w=0.5e-6 l=35e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -75,7 +75,7 @@ N 600 330 600 350 {lab=out}
 C {devices/lab_pin.sym} 600 350 0 0 {name=l23 lab=out}
 T {about 100 kOhm, moves the zero of C1 into the left half plane;
 175 kOhm let the loop gain flatten above unity into 30 fF
-(3.5 dB of gain margin at ss_cold), 120 kOhm gave 57 deg there} 620 280 0 0 0.2 0.2 {}
+(3.5 dB of gain margin at ss_cold)} 620 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MP4 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 880 0 860 0 {lab=en}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l24 lab=en}

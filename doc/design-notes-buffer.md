@@ -40,11 +40,11 @@ The bench reproduces the 46.4 and 43.4 degrees found at ff_hot within 0.6 degree
 
 Three causes were found. At 1 pF the output pole gm/CL of MP3 (36 uS at 3.4 uA, gm/Id 10.5) lies near 5.6 MHz, below the 10 MHz crossover, and only the zero of R1 held the margin up, which fails at ff_hot where the input pair's gm rises. The same zero, 175 kOhm against 1/gm of about 28 kOhm, let the loop gain flatten at gm1 R1, above unity, into a light load, so the start buffer crossed over at 70 MHz among the mirror and R1 poles. And a larger C1 bought margin only by raising the output impedance at 1 MHz in proportion.
 
-The Miller cell alone could not meet both: over 200 cell-alone variants of C1, R1, MP3's width, the tail and sink currents and a fixed output load, none reached 60 degrees from 30 fF to 1.1 pF at all three corners without raising the output impedance at 1 MHz by a third or more (best: 63.8 degrees at 3.94 kOhm at tt). Adding transconductance to the output stage does both, because the output impedance at 1 MHz falls with the product of the loop bandwidth and the output transconductance. An ideal copy of the gate swing on the old sink's gate (0.8 times) lowered the impedance 30% and raised the heavy-load margin 4 to 6 degrees (cell alone). The sink was therefore made class AB:
+The Miller cell alone could not meet both: over 200 cell-alone variants of C1, R1, MP3's width, the tail and sink currents and a fixed output load, none reached 60 degrees from 30 fF to 1.1 pF at all three corners without raising the output impedance at 1 MHz by a third or more (best: 63.8 degrees at 3.94 kOhm at tt). Adding transconductance to the output stage does both, because the output impedance at 1 MHz falls with the product of the loop bandwidth and the output transconductance. An ideal copy of the gate swing on the old sink's gate (0.8 times) lowered the impedance 30% and raised the margin into 1.1 pF by 3.8 degrees at tt and 6.1 at ff_hot (cell alone). The sink was therefore made class AB:
 
 - C2 couples the gate swing onto the sink gate. Put straight on the gate it loads the gate node: 1.70 kOhm at 1 MHz and 42.5 degrees at tt into 1.1 pF. Through the follower MF it gives 1.12 kOhm and 42.0 degrees with the same C1 and R1 (cell alone).
 - M4 works in weak inversion (ten 1 by 1 um fingers), so its gm is worth having. Its standing current comes from MP5 and M9, not vbias, because a weak-inversion device cannot share the long tail units' gate voltage.
-- With the output impedance lowered, C1 went up from 0.1 to 0.22 pF and R1 down from 175 to about 100 kOhm. C3, 0.38 pF, keeps the start buffer's loop away from the light-load case: 0.22 pF left 54.6 degrees at ss_cold into 30 fF, 0.49 pF cost 3 degrees at ff_hot into 1.1 pF (cell alone).
+- With the output impedance lowered, C1 went up from 0.1 to 0.22 pF and R1 down from 175 to about 100 kOhm. C3, 0.38 pF, keeps the start buffer's loop away from the light-load case: 0.22 pF left 54.6 degrees at ss_cold into 30 fF, 0.60 pF cost 3 degrees at ff_hot into 1.1 pF (cell alone).
 
 ## Start after enable
 
