@@ -1,6 +1,7 @@
 * bias source start-up, supply, temperature and code step
 .include build/netlist/bias_source.spice
 .include build/netlist/start_delay.spice
+.include build/netlist/tail_ramp.spice
 .include build/netlist/ota.spice
 .include build/netlist/ota_damping.spice
 .include build/netlist/ota_negative.spice
@@ -9,33 +10,35 @@
 .include build/netlist/level_shifter.spice
 .include build/netlist/vcm_buffer.spice
 
-* tail gates of the whole IP on vbias, as in tone_analog
+* tail gates of the whole IP on the tail line, and the vcm buffers on vbias, as in tone_analog
 * Inputs sit on vcm and the outputs on a bench copy of mid-supply, so every tail and code
 * switch sees the source and gate voltages that it has in the running IP.
-.subckt ip_tails vdd vdd_logic vss vbias vcm c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b
+.subckt ip_tails vdd vdd_logic vss vbias vtail vcm c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b
 Emid mid vss vdd vss 0.5
 Elow low vss vcm vss 0.98
-xfilter_gm1 vdd vss vbias vcm vcm mid c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota_damping
-xfilter_gm2 vdd vss vbias vcm vcm mid c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota_damping
-xfilter_gm3 vdd vss vbias vcm vcm mid c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota
-xfilter_gm4 vdd vss vbias vcm vcm mid c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota
-xfilter_dummy vdd vss vbias vcm vcm mid c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota_negative
-xosc_gmq vdd vss vbias vcm vcm mid c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota_negative
-xosc_gm2 vdd vss vbias vcm vcm mid c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota_damping
-xosc_gm3 vdd vss vbias vcm vcm mid c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota
-xosc_gm4 vdd vss vbias vcm vcm mid c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota
-xfollow1 vdd vss vbias vcm follow1 follower
-xfollow2 vdd vss vbias vcm follow2 follower
-xfollow3 vdd vss vbias vcm follow3 follower
-xfollow4 vdd vss vbias vcm follow4 follower
-xfollow5 vdd vss vbias vcm follow5 follower
-xsquare vdd vdd_logic vss vbias vcm low square comparator
+xfilter_gm1 vdd vss vtail vcm vcm mid c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota_damping
+xfilter_gm2 vdd vss vtail vcm vcm mid c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota_damping
+xfilter_gm3 vdd vss vtail vcm vcm mid c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota
+xfilter_gm4 vdd vss vtail vcm vcm mid c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota
+xfilter_dummy vdd vss vtail vcm vcm mid c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota_negative
+xosc_gmq vdd vss vtail vcm vcm mid c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota_negative
+xosc_gm2 vdd vss vtail vcm vcm mid c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota_damping
+xosc_gm3 vdd vss vtail vcm vcm mid c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota
+xosc_gm4 vdd vss vtail vcm vcm mid c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b ota
+xfollow1 vdd vss vtail vcm follow1 follower
+xfollow2 vdd vss vtail vcm follow2 follower
+xfollow3 vdd vss vtail vcm follow3 follower
+xfollow4 vdd vss vtail vcm follow4 follower
+xfollow5 vdd vss vtail vcm follow5 follower
+xsquare vdd vdd_logic vss vtail vcm low square comparator
 xbuffer_osc vdd vss vbias vdd vss vcm vcm_osc vcm_buffer
 xbuffer_bp vdd vss vbias vdd vss vcm vcm_bp vcm_buffer
-xwire vbias vss cparasitic C=50f
+xbuffer_start vdd vss vbias vdd vss vcm vstart_buf vcm_buffer
+xwire vbias vss cparasitic C=30f
+xwtail vtail vss cparasitic C=50f
 .ends ip_tails
 
-* instance A: supply ramp, enable pulse at 40 us, code step at 80 us
+* instance A: supply ramp, enable pulse at 40 us, code step at 95 us
 Vsup_a vdd_a 0 pwl(0 0 10u {vdd})
 Vlogic_a vlogic_a 0 {vdd_logic}
 Vtails_a vtails_a 0 pwl(0 0 10u {vdd})
@@ -49,13 +52,15 @@ Xa vdd_a 0 en_a enb_a readyb_a vbias_a vcm_a vstart_a bias_source
 Xwen_a en_a 0 cparasitic C=30f
 Xwenb_a enb_a 0 cparasitic C=30f
 Xwready_a readyb_a 0 cparasitic C=30f
-Xtails_a vtails_a vlogic_a 0 vbias_a vcm_a c0_a c1_a c2_a c3_a c4_a c0b_a c1b_a c2b_a c3b_a c4b_a ip_tails
+Xwrelease_a release_a 0 cparasitic C=30f
+Xramp_a 0 vbias_a vtail_a release_a readyb_a tail_ramp
+Xtails_a vtails_a vlogic_a 0 vbias_a vtail_a vcm_a c0_a c1_a c2_a c3_a c4_a c0b_a c1b_a c2b_a c3b_a c4b_a ip_tails
 
-* code 14 (01110) until 80 us, then 16 (10000), through the IP's level shifters and routes
-Vcode1 code1_a 0 pwl(0 {vdd_logic} 80u {vdd_logic} 80.001u 0)
-Vcode2 code2_a 0 pwl(0 {vdd_logic} 80u {vdd_logic} 80.001u 0)
-Vcode3 code3_a 0 pwl(0 {vdd_logic} 80u {vdd_logic} 80.001u 0)
-Vcode4 code4_a 0 pwl(0 0 80u 0 80.001u {vdd_logic})
+* code 14 (01110) until 95 us, then 16 (10000), through the IP's level shifters and routes
+Vcode1 code1_a 0 pwl(0 {vdd_logic} 95u {vdd_logic} 95.001u 0)
+Vcode2 code2_a 0 pwl(0 {vdd_logic} 95u {vdd_logic} 95.001u 0)
+Vcode3 code3_a 0 pwl(0 {vdd_logic} 95u {vdd_logic} 95.001u 0)
+Vcode4 code4_a 0 pwl(0 0 95u 0 95.001u {vdd_logic})
 Xshift0_a vtails_a vlogic_a 0 0 c0_a c0b_a level_shifter
 Xshift1_a vtails_a vlogic_a 0 code1_a c1_a c1b_a level_shifter
 Xshift2_a vtails_a vlogic_a 0 code2_a c2_a c2b_a level_shifter
@@ -73,7 +78,7 @@ Xroute3b_a c3b_a 0 cparasitic C=30f
 Xroute4b_a c4b_a 0 cparasitic C=30f
 
 * one tail unit with its input pair, for the unit current
-Xtail_a cs_a vbias_a tail_a 0 sg13_hv_nmos w=0.3u l=6u ng=1 m=1
+Xtail_a cs_a vtail_a tail_a 0 sg13_hv_nmos w=0.3u l=6u ng=1 m=1
 Vtail_a tail_a 0 0
 Xpos_a drain_a vcm_a cs_a 0 sg13_hv_nmos w=0.5u l=4u ng=1 m=1
 Xneg_a drain_a vcm_a cs_a 0 sg13_hv_nmos w=0.5u l=4u ng=1 m=1
@@ -127,7 +132,7 @@ dc vdiff -1m 1m 1m
 let gm_corner = abs(i(vout_l)[2] - i(vout_l)[0]) / 2m
 print gm_corner
 
-save v(vbias_a) v(vbias_b) v(vbias_c) i(Vsup_a) i(Vtail_a) v(vdd_a) v(ready_a) v(release_a)
+save v(vbias_a) v(vtail_a) v(vbias_b) v(vbias_c) i(Vsup_a) i(Vtail_a) v(vdd_a) v(ready_a) v(release_a)
 echo "running 90 us transient"
 
 * switch off the live and held sources, which serve only the operating points
@@ -149,7 +154,7 @@ alter ihold dc = 0
 * Cap the step at 20 ns. At 100 ns the run stopped with "timestep too small" on en_a
 * about 1 us after enable at tt, and during the supply ramp with the follower fault; at
 * 50 ns it stopped on en_a again once the OTA bases grew to 14 units.
-tran 20n 90u 0 20n
+tran 20n 105u 0 20n
 alter vsup_l dc = $live_supply_text
 alter vhigh dc = $live_supply_text
 alter vmid dc = $live_mid_text
@@ -169,19 +174,19 @@ let t_ready = -1
 let t_release = -1
 
 * time to 1% of the settled vbias at code 14, from the ramp and from en rising
-meas tran vbias_end find v(vbias_a) at=79.9u
+meas tran vbias_end find v(vbias_a) at=94.9u
 let error = abs(v(vbias_a) / vbias_end - 1)
 meas tran t_power when error=0.01 fall=last from=0 to=40u
-meas tran t_enable when error=0.01 fall=last from=60u to=79.9u
-meas tran vbias_low find v(vbias_b) at=90u
-meas tran vbias_high find v(vbias_c) at=90u
-meas tran itail find i(Vtail_a) at=79.9u
-meas tran isup avg i(Vsup_a) from=75u to=79.9u
+meas tran t_enable when error=0.01 fall=last from=60u to=94.9u
+meas tran vbias_low find v(vbias_b) at=105u
+meas tran vbias_high find v(vbias_c) at=105u
+meas tran itail find i(Vtail_a) at=94.9u
+meas tran isup avg i(Vsup_a) from=90u to=94.9u
 
 * delays of the start sequence after en rises at 60 us, at half the supply
 let half_a = v(vdd_a) / 2
-meas tran t_ready when v(ready_a)=half_a rise=1 from=60u to=90u
-meas tran t_release when v(release_a)=half_a rise=1 from=60u to=90u
+meas tran t_ready when v(ready_a)=half_a rise=1 from=60u to=105u
+meas tran t_release when v(release_a)=half_a rise=1 from=60u to=105u
 
 let failed = 0
 if t_power < 0
@@ -242,9 +247,9 @@ end
 
 * write the enable and code step for the post script
 let enable_at_us = 60
-let code_step_at_us = 80
+let code_step_at_us = 95
 print enable_at_us code_step_at_us
-wrdata bias_tran.txt v(vbias_a)
+wrdata bias_tran.txt v(vbias_a) v(vtail_a)
 
 * set the lone devices to the live operating point at 27 C
 * Values pass between analyses as text variables, because each analysis opens a new plot.

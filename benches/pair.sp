@@ -5,6 +5,7 @@
 .include ../circuits/bandpass.spice
 .include ../build/netlist/bias_source.spice
 .include ../build/netlist/start_delay.spice
+.include ../build/netlist/tail_ramp.spice
 .include ../build/netlist/ota.spice
 .include ../build/netlist/ota_damping.spice
 .include ../build/netlist/ota_negative.spice
@@ -80,7 +81,7 @@ lclampq clampq vcm_clamp 1n
 + v(xdut.vcm_osc)={vdd/2} v(xdut.vcm_bp)={vdd/2} v(xdut.xbufosc.zero)={vdd/2} v(xdut.xbufbp.zero)={vdd/2}
 + v(xdut.xbufosc.gate)={vdd-0.75} v(xdut.xbufbp.gate)={vdd-0.75}
 + v(xdut.xbufosc.mirror)={vdd-0.9} v(xdut.xbufbp.mirror)={vdd-0.9}
-+ v(xdut.xbias.pg)={vdd-0.85} v(xdut.xbias.vx)=1.95 v(xdut.vstart_buf)={vdd/2+0.03}
++ v(xdut.xbias.pg)={vdd-0.85} v(xdut.xbias.vx)=1.95 v(xdut.vstart_buf)={vdd/2+0.03} v(xdut.vtail)=0.95
 
 .control
 set num_threads=1
@@ -104,7 +105,7 @@ end
 echo "op_gmin_factor = $op_factor"
 
 save v(xdut.xosc.ni) v(xdut.xosc.nq) v(xdut.xbp.n1) v(vin) v(vcm) v(xdut.vbias) v(xdut.vcm_bp) v(xdut.vcm_osc) v(xdut.release)
-tran 5n 64u 0 5n
+tran 5n 72u 0 5n
 wrdata pair_tran.txt v(xdut.xosc.ni) v(vcm) v(xdut.xbp.n1) v(vin) v(xdut.vbias) v(xdut.vcm_bp) v(xdut.vcm_osc) v(xdut.xosc.nq) v(xdut.release)
 
 * enabled operating point for the .ac, with the oscillator clamped

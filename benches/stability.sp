@@ -5,6 +5,7 @@
 .include ../circuits/bandpass.spice
 .include ../build/netlist/bias_source.spice
 .include ../build/netlist/start_delay.spice
+.include ../build/netlist/tail_ramp.spice
 .include ../build/netlist/ota.spice
 .include ../build/netlist/ota_damping.spice
 .include ../build/netlist/ota_negative.spice
@@ -47,8 +48,11 @@ celectrode electrode vin 10p
 esense vcm_sense 0 vcm 0 1
 rslow vcm_sense vcm_slow 1meg
 cslow vcm_slow 0 1
+* Node i is held 30 mV above vcm, as the IP's own hold starts it, so that the squarer
+* sits outside its hysteresis and the operating point has one solution.
 eclamp vcm_clamp 0 vcm_slow 0 1
-rclampi xdut.xosc.ni vcm_clamp 1k
+vclampi vcm_start vcm_clamp 30m
+rclampi xdut.xosc.ni vcm_start 1k
 rclampq xdut.xosc.nq vcm_clamp 1k
 
 * drive test currents into the buffer inputs
@@ -65,14 +69,28 @@ iinjstart 0 xdut.vstart dc 0 ac 0
 + v(xdut.vcm_osc)={vdd/2} v(xdut.vcm_bp)={vdd/2} v(xdut.xbufosc.zero)={vdd/2} v(xdut.xbufbp.zero)={vdd/2}
 + v(xdut.xbufosc.gate)={vdd-0.75} v(xdut.xbufbp.gate)={vdd-0.75}
 + v(xdut.xbufosc.mirror)={vdd-0.9} v(xdut.xbufbp.mirror)={vdd-0.9}
++ v(xdut.xbias.pg)={vdd-0.85} v(xdut.xbias.vx)=1.95 v(xdut.vstart_buf)={vdd/2+0.03} v(xdut.vtail)=0.95
 
 .control
 set num_threads=1
-* Refuse ngspice's transient fallback, so that a failed operating point fails the run.
-optran 0 1 1 0 0 0
-* Shunt every node with 10 GOhm, as the pair bench does. With the common 1 TOhm the
-* enabled operating point at ff_hot was found neither by gmin nor by source stepping.
-option rshunt=1e10
+* no transient fallback: an operating point that Newton, gmin and source stepping miss fails
+optran 1 1 1 0 0 0
+
+* enabled operating point
+* The gmin path of the whole IP is chaotic: one sample's mismatch decides whether it
+* converges. Where a factor of 10 misses, factors of 3 and 2 are tried, and the .ac
+* repeats the schedule that converged. An empty listing marks a miss.
+set found = 0
+foreach factor 10 3 2
+  if $found = 0
+    option gminfactor=$factor
+    op
+    print all > operating_point.txt
+    set found = `wc -l < operating_point.txt`
+    set op_factor = $factor
+  end
+end
+echo "op_gmin_factor = $op_factor"
 
 * measure the loop gain of the oscillator's and the filter's buffers
 ac dec 50 10k 3g
@@ -92,6 +110,6 @@ let h_start = v(xdut.vstart_buf) / v(xdut.vstart)
 let start_re = real(h_start)
 let start_im = imag(h_start)
 wrdata stability_start.txt start_re start_im
-rusage time
+rusage all
 .endc
 .end

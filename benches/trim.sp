@@ -3,6 +3,7 @@
 .include ../circuits/bandpass.spice
 .include ../build/netlist/bias_source.spice
 .include ../build/netlist/start_delay.spice
+.include ../build/netlist/tail_ramp.spice
 .include ../build/netlist/ota.spice
 .include ../build/netlist/ota_damping.spice
 .include ../build/netlist/ota_negative.spice
@@ -51,7 +52,9 @@ xbias vdd 0 en_hv enb_hv readyb vbias vcm vstart bias_source
 * reads 0.16% below the pair bench's, which has the buffer (1.0167 against 1.0183 MHz at
 * tt); before the buffers the two benches agreed within 0.02%.
 vbufbp vcm_bp vcm 0
-xbp vdd 0 vbias vcm_bp release releaseb vin bp_out lp_out c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b bandpass
+xramp 0 vbias vtail release readyb tail_ramp
+xwtail vtail 0 cparasitic C=50f
+xbp vdd 0 vtail vcm_bp release releaseb vin bp_out lp_out c0 c1 c2 c3 c4 c0b c1b c2b c3b c4b bandpass
 xrin vin vcm_bp 0 rhigh w=0.5u l=150u b=0 m=1
 * route loads as in tone_analog
 xwc0 c0 0 cparasitic C=30f

@@ -160,18 +160,6 @@ T {output sink, ten M9 units in weak inversion,
 3.3 uA at tt; its gm adds to MP3's:
 1.66 kOhm at 1 MHz at tt against 1.86 kOhm
 with the class-A sink on vbias} 2440 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MP6 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 2380 0 2360 0 {lab=mirror}
-C {devices/lab_pin.sym} 2360 0 0 0 {name=l50 lab=mirror}
-C {devices/lab_pin.sym} 2420 0 0 1 {name=l51 lab=vdd}
-N 2420 -30 2420 -50 {lab=gate}
-C {devices/lab_pin.sym} 2420 -50 0 1 {name=l52 lab=gate}
-N 2420 30 2420 50 {lab=sink}
-C {devices/lab_pin.sym} 2420 50 0 1 {name=l53 lab=sink}
-T {start clamp: once MP3 is off it takes the first stage's
-excess current from gate into the sink gate, so the held
-OTAs' current is sunk; 1 by 1 um against 0.3 by 2 um:
-node i 183 against 351 mV above vcm at tt, first enable} 2340 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 380 0 0 {name=M8 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2680 380 2660 380 {lab=enb}
 C {devices/lab_pin.sym} 2660 380 0 0 {name=l54 lab=enb}

@@ -116,7 +116,10 @@ def write_response(path, frequencies, responses):
     numpy.savetxt(path, numpy.column_stack(columns))
 
 
-def run_folder(tmp_path, log="Total analysis time (seconds) = 12.5\n"):
+RUSAGE = "op_gmin_factor = 10\nTotal iterations = 4100\nTotal analysis time (seconds) = 12.5\n"
+
+
+def run_folder(tmp_path, log=RUSAGE):
     loop = poles(1e4, 1e3, 10e6, 200e6)
     closed = loop / (1 + loop)
     write_response(tmp_path / "stability_vcm.txt", FREQUENCIES, [closed, closed])
@@ -127,14 +130,15 @@ def run_folder(tmp_path, log="Total analysis time (seconds) = 12.5\n"):
 
 def test_bench_prints_every_buffer_and_the_fallback_count(tmp_path, capsys):
     print("checking the figures printed from a run folder")
-    folder = run_folder(tmp_path, "Transient op started\nTransient op started\nTotal analysis time (seconds) = 12.5\n")
+    folder = run_folder(tmp_path, "Transient op started\nTransient op started\n" + RUSAGE)
     stability.measure(folder)
     printed = capsys.readouterr().out
     for buffer in ("osc", "bp", "start"):
         assert f"phase_margin_{buffer}_deg = " in printed
         assert f"crossover_{buffer}_mhz = " in printed
         assert f"gain_margin_{buffer}_db = " in printed
-    assert "transient_ops = 2" in printed
+    assert "op_fallbacks = 2" in printed
+    assert "newton_iterations = 4100" in printed
 
 
 def test_missing_or_short_data_fails(tmp_path):

@@ -126,10 +126,12 @@ def measure(folder):
     # overshoot after enable and the code step
     enable = waveform.log_value(log, "enable_at_us") * 1e-6
     step = waveform.log_value(log, "code_step_at_us") * 1e-6
-    t, (vbias,) = waveform.read_columns(folder / "bias_tran.txt", 1)
+    t, (vbias, vtail) = waveform.read_columns(folder / "bias_tran.txt", 2)
     settled = waveform.average(t, vbias, step - 5e-6, step)
     report("vbias_overshoot_pct", waveform.overshoot_pct(t, vbias, settled, enable, step))
-    dip, recovery = dip_and_recovery(t, vbias, step)
+
+    # the code step as the tail gates see it
+    dip, recovery = dip_and_recovery(t, vtail, step)
     report("code_dip_mv", dip * 1e3)
     report("code_recovery_us", recovery * 1e6)
     report("op_fallbacks", op_fallbacks(log))

@@ -5,7 +5,7 @@ import math
 import numpy
 
 from . import waveform
-from .bench import cpu_seconds, main, report, run_log, transient_ops
+from .bench import cpu_seconds, main, newton_iterations, op_fallbacks, op_schedules, report, run_log
 
 # buffer name, data file and its place in that file; each buffer's response is written
 # as two real vectors, its real and imaginary parts
@@ -106,7 +106,7 @@ def read_responses(folder):
 
 
 def measure(folder):
-    log = run_log(folder, transient_op=True)
+    log = run_log(folder)
     for buffer, (f, closed) in read_responses(folder).items():
         print(f"measuring the {buffer} buffer's loop")
         loop = loop_gain(closed)
@@ -115,7 +115,9 @@ def measure(folder):
         report(f"phase_margin_{buffer}_deg", margin)
         report(f"crossover_{buffer}_mhz", crossover / 1e6)
         report(f"gain_margin_{buffer}_db", gain)
-    report("transient_ops", transient_ops(log))
+    report("op_fallbacks", op_fallbacks(log))
+    report("op_schedules", op_schedules(log))
+    report("newton_iterations", newton_iterations(log))
     report("cpu_s", cpu_seconds(log))
 
 
