@@ -27,11 +27,21 @@ vrst rst_source 0 pwl(0 0 1u 0 1.002u {vdd_logic})
 rrst rst_source rst_n 1k
 ven en_source 0 pwl(0 0 3u 0 3.002u {vdd_logic})
 ren en_source en 1k
-* The clock drives the input bridge through its source resistor and the pin load,
-* because a transistor buffer here forces 10 ps steps at every edge.
-vclk clk_source 0 pulse(0 {vdd_logic} 13n 2n 2n 29.25n 62.5n)
+* The clock drives the input bridge through its source resistor, because a transistor
+* buffer here forces 10 ps steps at every edge. The source is vdd_logic/2 (1 + tanh(k sin wt)),
+* which has no breakpoints, where a PULSE adds four a period and ngspice cuts its step to a
+* tenth after each. With k = 11 its edge takes 1.99 ns from 10 to 90% and 1.25 ns from 20 to
+* 80% (the kit library's slew thresholds), inside the 2.51 ns that the kit's standard cells
+* are characterised for. ngspice evaluates it only at its own time points, at most 5 ns apart,
+* so the bridge takes each edge at the first point past vdd_logic/2, 2.4 ns late on average
+* in the run at tt. Against the PULSE the whole run at tt found the same code, search time and
+* supply current, and a trimmed frequency 0.013% lower, because the PULSE's short steps had
+* also integrated the oscillator more finely.
+* The 10 fF pin capacitance of clk_ref is left out. With the 100 Ohm its pole lies near 1 ps,
+* and it only cost truncation-error steps. The PULSE with it took 400,378 Newton iterations for
+* the whole run at tt, and this source without it 222,103.
+bclk clk_source 0 v = {vdd_logic / 2} * (1 + tanh(11 * sin(2 * pi * 16e6 * (time - 14n))))
 rclk clk_source clk_ref 100
-cclkpin clk_ref 0 10f
 
 * trim search in Verilator
 * Bridges and logic take explicit delays, because the XSPICE default is 1 ns.
@@ -64,18 +74,29 @@ celectrode electrode vin 10p
 set num_threads=1
 * no A device here integrates an analog state, so the usual trtol stands
 set xtrtol=7
+
+* refuse ngspice's transient fallback, so that a failed operating point fails the run
+optran 0 1 1 0 0 0
 save v(xdut.xosc.ni) v(done) v(error) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd)
 
-* run on to 25 us after done, which the timeout also raises
+* run on to 20 us after done, which the timeout also raises
+* The post script times the trimmed oscillator and averages the supply over the whole
+* cycles from 4 to 20 us after done.
 stop when v(done) > 0.9
 tran 5n 300u 0 5n
 let done_at = time[length(time) - 1]
-let end_at = done_at + 25u
+let end_at = done_at + 20u
 delete all
 stop when time > $&end_at
 resume
 wrdata system_tran.txt v(xdut.xosc.ni) v(done) v(error) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd)
 echo "enable_us = 3"
-rusage time
+
+* print the iterations and ngspice's own CPU seconds, read from /proc
+* rusage prints only the analysis's wall time.
+rusage all
+set ticks = `cut -d" " -f4 /proc/self/stat | xargs -I@ cut -d" " -f4 /proc/@/stat | xargs -I@ cut -d" " -f14,15 /proc/@/stat | sed "s/ / + /" | xargs expr`
+let cpu_s = $ticks / 100
+print cpu_s
 .endc
 .end

@@ -1,9 +1,11 @@
 """System bench figures: the oscillator before and after the search"""
 
+import re
+
 import numpy
 
 from . import waveform
-from .bench import cpu_seconds, main, report, run_log
+from .bench import main, report
 
 SETTLE = 4e-6
 AFTER_DONE = 20e-6
@@ -14,8 +16,26 @@ def code_at(bits, index, high):
     return sum(1 << position for position, bit in enumerate(bits) if bit[index] > high / 2)
 
 
+def iterations(log):
+    """Newton iterations of the run, as rusage prints them."""
+    found = re.findall(r"Total iterations = (\d+)", log)
+    if not found:
+        raise waveform.MeasureError("the log has no rusage iteration count")
+    return int(found[-1])
+
+
 def measure(folder):
-    log = run_log(folder)
+    path = folder / "run.log"
+    if not path.is_file():
+        raise waveform.MeasureError(f"{path} is missing")
+    log = path.read_text(errors="replace")
+
+    # operating points from the transient fallback, which the deck turns off
+    fallbacks = log.count("Transient op started")
+    report("op_fallbacks", fallbacks)
+    if fallbacks:
+        raise waveform.MeasureError("an operating point is ngspice's transient fallback, not a converged solution")
+
     enable = waveform.log_value(log, "enable_us") * 1e-6
     t, (node, done, error, *rest) = waveform.read_columns(folder / "system_tran.txt", 9)
     bits, supply = rest[:5], rest[5]
@@ -43,7 +63,11 @@ def measure(folder):
     centre = float(node[t >= end].mean())
     before = waveform.frequency(t, node, centre, start=first - 16e-6, stop=first)
     after = waveform.frequency(t, node, centre, start=end + SETTLE, stop=end + AFTER_DONE)
-    current = -waveform.average(t, supply, end + SETTLE, t[-1])
+
+    # supply current over whole oscillator cycles after done
+    cycles = waveform.crossings(t, node, centre)
+    cycles = cycles[(cycles >= end + SETTLE) & (cycles <= end + AFTER_DONE)]
+    current = -waveform.average(t, supply, cycles[0], cycles[-1])
 
     report("f_before_mhz", before / 1e6)
     report("f_trimmed_mhz", after / 1e6)
@@ -51,7 +75,7 @@ def measure(folder):
     report("code", code)
     report("search_us", (end - enable) * 1e6)
     report("idd_ua", current * 1e6)
-    report("cpu_s", cpu_seconds(log))
+    report("iterations", iterations(log))
 
 
 if __name__ == "__main__":
