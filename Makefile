@@ -106,9 +106,17 @@ mismatch-300: all extracted
 	-signoff sim signoff/tone.toml pair --corner tt --samples 300 --out build/mismatch_300 > build/mismatch_300.log 2>&1
 	$(PYTHON) -m tone_measure.mismatch build/mismatch_300/spec/pair 300
 
-# The whole sign-off on two cores, with its wall time
+# The whole sign-off on two cores, with its wall and CPU time, against the 100 minutes that
+# two cores give CI's 200 CPU-minutes
+TWO_CORE_MINUTES := 100
 check-two-cores:
 	@mkdir -p build
 	@start=$$(date +%s); taskset -c 0,1 $(MAKE) check; status=$$?; \
-	echo "make check on cores 0 and 1: exit $$status after $$(( $$(date +%s) - start )) s" | tee build/two_cores.txt; \
+	seconds=$$(( $$(date +%s) - start )); \
+	times > build/two_cores.times; \
+	cpu=$$(awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($$i, part, "m"); total += part[1] * 60 + part[2] } printf "%.0f", total / 60 }' build/two_cores.times); \
+	echo "make check on cores 0 and 1: exit $$status after $$seconds s, $$cpu CPU-minutes" | tee build/two_cores.txt; \
+	if [ $$seconds -gt $$(( $(TWO_CORE_MINUTES) * 60 )) ]; then \
+	  echo "over the $(TWO_CORE_MINUTES) minutes of two cores" | tee -a build/two_cores.txt; exit 1; \
+	fi; \
 	exit $$status
