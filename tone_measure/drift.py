@@ -40,6 +40,8 @@ SUPPLIES = [3.0, 3.6]
 # measurably and costs half of each run's CPU time. In the whole drift bench at tt, with and
 # without it, f27 was 0.998887 and 0.998987 MHz, drift_pct 3.4462 and 3.4550%, and supply_pct
 # 2.0863 and 2.0878%, against 286,470 and 283,668 Newton iterations in 1,326 and 650 CPU s.
+# At ff_hot, where the filter's vcm ripple is largest, they were 0.993623 and 0.993690 MHz,
+# 3.9355 and 3.9396%, and 1.9685 and 1.9681%, in 1,016 and 548 CPU s.
 # The empty subcircuit comes ahead of the netlist, and ngspice keeps a subcircuit's first
 # definition and warns about the second.
 STUBS = """* filter half left out
