@@ -50,7 +50,7 @@ ngspice evaluates the source only at its own time points, which are 5 ns apart o
 |---|---|---|
 | Newton iterations | 400,378 | 222,103 |
 | Accepted and rejected time points | 128,716 and 18,786 | 48,234 and 8,879 |
-| CPU s, the two runs side by side | 1,898 | 998 |
+| CPU s, runs made at different times | 1,898 | 998 |
 | code | 13 | 13 |
 | f_before_mhz | 1.01626 | 1.01614 |
 | f_trimmed_mhz | 1.00252 | 1.00239 |
@@ -159,14 +159,14 @@ Two things can still stretch a run. The flow runs OpenROAD with `NUM_CORES=2` wh
 
 | File | Edit | Measured saving |
 |---|---|---|
-| signoff/tone.toml | system `minutes` from 50 to 30, and its comment to "about 870 CPU s a run at tt" | none; a run now takes at most about 17 minutes |
-| signoff/tone.toml | drift `minutes` from 50 to 20, and its comment to "seven runs that stop once settled, about 600 CPU s at tt" | none; about 11 minutes a corner |
-| signoff/tone.toml | bias: drop `minutes = 45` and the comment on 1,455 CPU s; the bench takes about 200 CPU s with or without the fault | none |
+| signoff/tone.toml | system `minutes` from 50 to 30, and its comment to "about 870 CPU s a run at tt" | None. A run now takes at most about 17 minutes. |
+| signoff/tone.toml | drift `minutes` from 50 to 20, and its comment to "seven runs that stop once settled, about 600 CPU s at tt" | None. A corner now takes about 11 minutes. |
+| signoff/tone.toml | bias: drop `minutes = 45` and the comment on 1,455 CPU s, because the bench takes about 200 CPU s with or without the fault | None |
 | signoff/tone.toml, benches/bias.sp | aim the bias fault at a short bench: move instances B and C (vbias at 3.0 and 3.6 V) into a bench of two operating points that gives vbias_supply_mv, and point bias_supply and the fault at it | about 530 CPU s of the faults check, and its nested run on two cores from about 11 minutes to well under one |
-| benches/pair.sp | stop the transient once the oscillator has settled, timed over its last 10 cycles against those 5 cycles earlier within 0.003%, as the drift bench does; at tt that frequency is within 0.003% of the last 20 us from 35 us after enable, against 55 us now | about 21% of each pair run, about 900 CPU s over 13 runs |
+| benches/pair.sp | stop the transient once the oscillator has settled, timed over its last 10 cycles against those 5 cycles earlier within 0.003%, as the drift bench does. At tt that frequency is within 0.003% of the last 20 us from 35 us after enable, against 55 us now. | about 21% of each pair run, about 900 CPU s over 13 runs |
 | cells and layout of the filter core | reduce the dummy ota_negative to its input pair | 12% of the CPU time of every whole-IP iteration, about 1,200 CPU s |
-| flow/run.sh | run OpenROAD with one thread under signoff | none in CPU; it keeps a second run from sharing its core for 4 minutes |
-| README.md | check-two-cores now writes CPU minutes too and fails past 100 minutes; the system, pair, trim and step cpu_s figures are wall times | |
+| flow/run.sh | run OpenROAD with one thread under signoff | None in CPU. It keeps a second run from sharing its core for 4 minutes. |
+| README.md | check-two-cores now writes the CPU minutes too and fails past 100 minutes. The system, pair, trim and step cpu_s figures are wall times. | |
 | tone_measure/bench.py | system.py and drift.py count fallbacks and read iterations themselves, so that the renamed helpers being added (op_fallbacks, newton_iterations) can replace those lines once they land | |
 
 The projection's last column takes the bias fault, the pair's settled stop and the dummy's reduction. The pair figure there takes 21% off its 4,518 s and the dummy's 12% off what is left.
@@ -175,12 +175,12 @@ The projection's last column takes the bias fault, the pair's settled stop and t
 
 ### Pair bench's operating point at tt
 
-On the current design the pair bench's operating point for the .ac fails at tt. Dynamic and true gmin stepping and source stepping failed, and the transient fallback stopped with "timestep too small" after singular-matrix warnings at the internal node of the oscillator vcm buffer's resistor (build/cost/pair_tt). The commit before added the start offset's buffer (vstart_buf) without a node guess for it. The reworked pair deck being added elsewhere guesses vstart_buf, the bias core's mirror gate and vx, and shunts every node with 100 GOhm for the operating points only, and with it gmin stepping converges at tt (build/cost/pair_next_tt).
+On the current design the pair bench's operating point for the .ac fails at tt. Dynamic and true gmin stepping and source stepping failed, and the transient fallback stopped with "timestep too small" after singular-matrix warnings at the internal node of the oscillator vcm buffer's resistor (build/cost/pair_tt). The pair bench passed in the README's CI run, two commits earlier. The last commit added the start offset's buffer (vstart_buf), for which the deck has no node guess. The reworked pair deck being added elsewhere guesses vstart_buf, the bias core's mirror gate and vx, and shunts every node with 100 GOhm for the operating points only, and with it gmin stepping converges at tt (build/cost/pair_next_tt).
 
-### Drift runs that stop and resume
+### Step restart at each pause of the drift runs
 
-The first version of the settled stop timed every cycle after the peaks settled and ran the held runs to their first check that passed. At -20 C it read 0.99357 MHz against 0.99350 MHz from the uninterrupted run, and the two runs parted at the first pause, 26 us into the run, where ngspice restarted its step. The frequency of a run depends on its step pattern by about 0.01% at the 20 ns step, so the stop now also asks the frequency to agree with itself over 5 cycles, and every run, the 27 C reference included, is paused the same way.
+The drift runs that pause every 2 us read about 0.01% higher than uninterrupted runs of the same deck. At -20 C the paused run gave 0.99357 MHz, where the last ten cycles of the uninterrupted 60 us run gave 0.99347 MHz, and the two waveforms part at the first pause, 26 us into the run. ngspice restarts its step after each pause, and at the 20 ns step the frequency of a run depends on its step pattern by about that much. Every run, the 27 C reference included, is paused the same way, so the drift and supply figures moved only 0.006 and 0.001 points, and the pauses stay.
 
-### Amplitude read against a drifting centre
+### Amplitudes of the drift runs
 
 The drift runs' amplitudes read up to 7% lower than the 60 us runs' at 55 and 85 C. The centre of node i still falls by about 2 mV between 40 and 55 us, as vcm settles, and the amplitude is read against the mean of the last 10 us. The frequency check is not affected, and no row reads the amplitude.
