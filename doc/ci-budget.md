@@ -64,7 +64,7 @@ The oscillator reads 0.012 to 0.013% lower with the smooth clock. The PULSE's br
 
 The run went on 25 us after done. The post script times the trimmed oscillator from 4 to 20 us after done and averaged the supply from 4 us after done to the end of the run, over a part of a cycle at the end. It now averages the supply over the whole oscillator cycles from 4 to 20 us after done, and the run ends 20 us after done. On the PULSE run cut at that point the figures were f_trimmed_mhz 1.00252 (unchanged), f_error_pct 0.251764 against 0.25175, and idd_ua 117.961 against 117.959, and 3,916 of the 128,716 time points were saved.
 
-The whole run as committed (tanh clock, 20 us tail, no transient fallback) took 215,320 iterations and 871 CPU s at tt, 46% fewer iterations than before, and gave code 13, f_trimmed_mhz 1.00239, f_error_pct 0.2394, search_us 136.077, idd_ua 117.964 and op_fallbacks 0 (build/cost/system_final_tt). Nothing else in the deck costs iterations without buying accuracy. Of the run's 296 time points a microsecond, 62% sit at the 5 ns cap and about 30% at the comparator's edges, which the search needs.
+The whole run as committed (tanh clock, 20 us tail, no transient fallback) took 215,320 iterations and 871 CPU s at tt, 46% fewer iterations than before, and gave code 13, f_trimmed_mhz 1.00239, f_error_pct 0.2394, search_us 136.077, idd_ua 117.964 and op_fallbacks 0 (build/cost/system_final_tt). At ff_hot it trimmed from 1.1857 to 0.99891 MHz (code 3) and at 27 C and 3.3 V in the ff process from 1.2241 to 0.99701 MHz (code 1), as in the README's CI run, with 216,160 and 212,700 iterations and op_fallbacks 0 (build/cost/system_final_ff_hot). Nothing else in the deck costs iterations without buying accuracy. Of the run's 296 time points a microsecond, 62% sit at the 5 ns cap and about 30% at the comparator's edges, which the search needs.
 
 ### Drift bench
 
@@ -100,7 +100,7 @@ The 20 ns step stays. It was chosen by the convergence run in the design notes, 
 | supply_pct | 2.0851 | 2.0878 |
 | op_fallbacks | | 0 |
 
-Runs: build/cost/drift_tt and build/cost/drift_final_tt (signoff/tone.toml as committed).
+Runs: build/cost/drift_tt and build/cost/drift_final_tt (signoff/tone.toml as committed). At ss_cold the committed bench found code 26 and gave drift_pct 3.028 and supply_pct 2.277 with 359,194 iterations in 797 CPU s and no fallback (build/cost/drift_final_ss_cold).
 
 ### Squarer in the drift runs, measured and kept
 
@@ -143,7 +143,7 @@ The system figure scales the CI run's 8,910 s by the iterations at tt (215,320 a
 | Bench | Longest run on one core after the cuts | Time-out |
 |---|---|---|
 | system | about 17 min (ss at 27 C and 3.3 V) | 50 min |
-| drift | about 11 min a corner | 50 min |
+| drift | about 13 min (ss_cold) | 50 min |
 | pair | about 7 min (ff_hot, with the start-up check) | 20 min |
 | bias | about 4 min | 45 min |
 | trim | about 4 min (ff_hot) | 40 min |
@@ -160,7 +160,7 @@ Two things can still stretch a run. The flow runs OpenROAD with `NUM_CORES=2` wh
 | File | Edit | Measured saving |
 |---|---|---|
 | signoff/tone.toml | system `minutes` from 50 to 30, and its comment to "about 870 CPU s a run at tt" | None. A run now takes at most about 17 minutes. |
-| signoff/tone.toml | drift `minutes` from 50 to 20, and its comment to "seven runs that stop once settled, about 600 CPU s at tt" | None. A corner now takes about 11 minutes. |
+| signoff/tone.toml | drift `minutes` from 50 to 20, and its comment to "seven runs that stop once settled, about 600 CPU s at tt" | None. A corner now takes about 13 minutes. |
 | signoff/tone.toml | bias: drop `minutes = 45` and the comment on 1,455 CPU s, because the bench takes about 200 CPU s with or without the fault | None |
 | signoff/tone.toml, benches/bias.sp | aim the bias fault at a short bench: move instances B and C (vbias at 3.0 and 3.6 V) into a bench of two operating points that gives vbias_supply_mv, and point bias_supply and the fault at it | about 530 CPU s of the faults check, and its nested run on two cores from about 11 minutes to well under one |
 | benches/pair.sp | stop the transient once the oscillator has settled, timed over its last 10 cycles against those 5 cycles earlier within 0.003%, as the drift bench does. At tt that frequency is within 0.003% of the last 20 us from 35 us after enable, against 55 us now. | about 21% of each pair run, about 900 CPU s over 13 runs |
