@@ -167,7 +167,7 @@ Two things can still stretch a run. The flow runs OpenROAD with `NUM_CORES=2` wh
 | cells and layout of the filter core | reduce the dummy ota_negative to its input pair | 12% of the CPU time of every whole-IP iteration, about 1,200 CPU s |
 | flow/run.sh | run OpenROAD with one thread under signoff | None in CPU. It keeps a second run from sharing its core for 4 minutes. |
 | README.md | check-two-cores now writes the CPU minutes too and fails past 100 minutes. The system, pair, trim and step cpu_s figures are wall times. | |
-| tone_measure/bench.py | system.py and drift.py count fallbacks and read iterations themselves, so that the renamed helpers being added (op_fallbacks, newton_iterations) can replace those lines once they land | |
+| tone_measure/bench.py | system.py and drift.py count fallbacks and read iterations themselves, so that the renamed functions being added (op_fallbacks, newton_iterations) can replace those lines once they land | |
 
 The projection's last column takes the bias fault, the pair's settled stop and the dummy's reduction. The pair figure there takes 21% off its 4,518 s and the dummy's 12% off what is left.
 
