@@ -84,15 +84,6 @@ Xpos_a drain_a vcm_a cs_a 0 sg13_hv_nmos w=0.5u l=4u ng=1 m=1
 Xneg_a drain_a vcm_a cs_a 0 sg13_hv_nmos w=0.5u l=4u ng=1 m=1
 Vdrain_a drain_a 0 {vdd}
 
-* instances B and C at the ends of the supply range
-* Only their settled vbias is read, and a gate load draws no DC current, so they carry none.
-Vsup_b vdd_b 0 3.0
-Xdelay_b vdd_b 0 vdd_b ready_b readyb_b release_b releaseb_b start_delay
-Xb vdd_b 0 vdd_b 0 readyb_b vbias_b vcm_b vstart_b bias_source
-Vsup_c vdd_c 0 3.6
-Xdelay_c vdd_c 0 vdd_c ready_c readyb_c release_c releaseb_c start_delay
-Xc vdd_c 0 vdd_c 0 readyb_c vbias_c vcm_c vstart_c bias_source
-
 * live source L and held source H, each biasing one ota at code 14
 * H is disabled, which turns its own feed off, and readyb low leaves vx free. Ihold then
 * feeds vx, reached by its flattened name, at the live feed current of 27 C.
@@ -132,7 +123,7 @@ dc vdiff -1m 1m 1m
 let gm_corner = abs(i(vout_l)[2] - i(vout_l)[0]) / 2m
 print gm_corner
 
-save v(vbias_a) v(vtail_a) v(vbias_b) v(vbias_c) i(Vsup_a) i(Vtail_a) v(vdd_a) v(ready_a) v(release_a)
+save v(vbias_a) v(vtail_a) i(Vsup_a) i(Vtail_a) v(vdd_a) v(ready_a) v(release_a)
 echo "running 90 us transient"
 
 * switch off the live and held sources, which serve only the operating points
@@ -166,8 +157,6 @@ alter ihold dc = $live_hold_text
 let t_power = -1
 let t_enable = -1
 let vbias_end = -1
-let vbias_low = -1
-let vbias_high = -1
 let itail = 1
 let isup = 1
 let t_ready = -1
@@ -178,8 +167,6 @@ meas tran vbias_end find v(vbias_a) at=94.9u
 let error = abs(v(vbias_a) / vbias_end - 1)
 meas tran t_power when error=0.01 fall=last from=0 to=40u
 meas tran t_enable when error=0.01 fall=last from=60u to=94.9u
-meas tran vbias_low find v(vbias_b) at=105u
-meas tran vbias_high find v(vbias_c) at=105u
 meas tran itail find i(Vtail_a) at=94.9u
 meas tran isup avg i(Vsup_a) from=90u to=94.9u
 
@@ -199,14 +186,6 @@ if t_enable < 0
 end
 if vbias_end < 0
   echo "measure vbias_end failed"
-  let failed = failed + 1
-end
-if vbias_low < 0
-  echo "measure vbias_low failed"
-  let failed = failed + 1
-end
-if vbias_high < 0
-  echo "measure vbias_high failed"
   let failed = failed + 1
 end
 if itail > 0.5
@@ -234,13 +213,12 @@ if failed eq 0
     let start_us = enable_us
   end
   let vbias_v = vbias_end
-  let vbias_supply_mv = abs(vbias_high - vbias_low) * 1e3
   let itail_na = abs(itail) * 1e9
   let idd_ua = -isup * 1e6
   let ready_us = (t_ready - 60u) * 1e6
   let release_us = (t_release - 60u) * 1e6
   print power_us enable_us ready_us release_us
-  print start_us vbias_v vbias_supply_mv itail_na idd_ua
+  print start_us vbias_v itail_na idd_ua
 else
   echo "bias bench: measures failed, no figures printed"
 end
@@ -261,10 +239,6 @@ delete all
 * at ff, 85 C, 3.0 V (a crossing run outside CI).
 option rshunt=1e11
 
-* switch off instances B and C, which serve only the transient
-* At ss_cold their operating points sent the 0 C analysis into ngspice's transient fallback.
-alter vsup_b dc = 0
-alter vsup_c dc = 0
 save v(xl.vx) v(vbias_l) v(xh.vx) i(vout_l) i(vout_h) i(vd12) i(vd13)
 option temp=27
 op

@@ -22,11 +22,11 @@
 vdd vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd_logic}
 
-* enable at 2 us, disable at 8 us and enable again at 9 us, through a source impedance
+* enable at 2 us, disable at 7 us and enable again at 8 us, through a source impedance
 * The first enable starts from the operating point with the IP disabled, the second from
 * 1 us off, and the start-up figures take the worse of the two. ven_ac holds en high for
 * the .ac's operating point only.
-ven en_low 0 dc 0 pwl(0 0 2u 0 2.002u {vdd_logic} 8u {vdd_logic} 8.002u 0 9u 0 9.002u {vdd_logic})
+ven en_low 0 dc 0 pwl(0 0 2u 0 2.002u {vdd_logic} 7u {vdd_logic} 7.002u 0 8u 0 8.002u {vdd_logic})
 ven_ac en_source en_low dc 0
 ren en_source en 1k
 
@@ -88,24 +88,8 @@ set num_threads=1
 * no transient fallback: an operating point that Newton, gmin and source stepping miss fails
 optran 1 1 1 0 0 0
 
-* disabled operating point
-* The gmin path of the whole IP is chaotic: one sample's mismatch decides whether it
-* converges. Where a factor of 10 misses, factors of 3 and 2 are tried, and the analysis
-* that follows repeats the schedule that converged. An empty listing marks a miss.
-set found = 0
-foreach factor 10 3 2
-  if $found = 0
-    option gminfactor=$factor
-    op
-    print all > operating_point.txt
-    set found = `wc -l < operating_point.txt`
-    set op_factor = $factor
-  end
-end
-echo "op_gmin_factor = $op_factor"
-
 save v(xdut.xosc.ni) v(xdut.xosc.nq) v(xdut.xbp.n1) v(vin) v(vcm) v(xdut.vbias) v(xdut.vcm_bp) v(xdut.vcm_osc) v(xdut.release)
-tran 5n 72u 0 5n
+tran 5n 76u 0 5n
 wrdata pair_tran.txt v(xdut.xosc.ni) v(vcm) v(xdut.xbp.n1) v(vin) v(xdut.vbias) v(xdut.vcm_bp) v(xdut.vcm_osc) v(xdut.xosc.nq) v(xdut.release)
 
 * enabled operating point for the .ac, with the oscillator clamped
@@ -113,17 +97,7 @@ let vl = @vlogic[dc]
 alter ven_ac dc = $&vl
 alter rclampi = 1k
 alter rclampq = 1k
-set found = 0
-foreach factor 10 3 2
-  if $found = 0
-    option gminfactor=$factor
-    op
-    print all > operating_point.txt
-    set found = `wc -l < operating_point.txt`
-    set op_factor = $factor
-  end
-end
-echo "op_gmin_factor = $op_factor"
+op
 let vbias_op = v(xdut.vbias)
 let vcm_op = v(vcm)
 let node_i_op = v(xdut.xosc.ni)
@@ -133,11 +107,11 @@ echo "vcm_op = $&vcm_op"
 echo "node_i_op = $&node_i_op"
 echo "node_q_op = $&node_q_op"
 
-* print the offset and supply current of each vcm buffer
+* print the offset and supply current of each vcm buffer, the sum of its four NMOS branches to vss
 let offset_osc = v(xdut.vcm_osc) - v(vcm)
 let offset_bp = v(xdut.vcm_bp) - v(vcm)
-let current_osc = @n.xdut.xbufosc.xm3.nsg13_hv_nmos[ids] + @n.xdut.xbufosc.xm4.nsg13_hv_nmos[ids]
-let current_bp = @n.xdut.xbufbp.xm3.nsg13_hv_nmos[ids] + @n.xdut.xbufbp.xm4.nsg13_hv_nmos[ids]
+let current_osc = @n.xdut.xbufosc.xm3.nsg13_hv_nmos[ids] + @n.xdut.xbufosc.xm4.nsg13_hv_nmos[ids] + @n.xdut.xbufosc.xm9.nsg13_hv_nmos[ids] + @n.xdut.xbufosc.xm12.nsg13_hv_nmos[ids]
+let current_bp = @n.xdut.xbufbp.xm3.nsg13_hv_nmos[ids] + @n.xdut.xbufbp.xm4.nsg13_hv_nmos[ids] + @n.xdut.xbufbp.xm9.nsg13_hv_nmos[ids] + @n.xdut.xbufbp.xm12.nsg13_hv_nmos[ids]
 echo "buffer_offset_osc_v = $&offset_osc"
 echo "buffer_offset_bp_v = $&offset_bp"
 echo "buffer_current_osc_a = $&current_osc"
@@ -164,7 +138,7 @@ ac dec 400 300k 3meg
 let gain_live = db(v(xdut.xbp.n1)/v(vin))
 wrdata pair_ac_live.txt gain_live
 echo "enable_us = 2"
-echo "reenable_us = 9"
+echo "reenable_us = 8"
 rusage all
 .endc
 .end

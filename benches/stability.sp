@@ -76,21 +76,6 @@ set num_threads=1
 * no transient fallback: an operating point that Newton, gmin and source stepping miss fails
 optran 1 1 1 0 0 0
 
-* enabled operating point
-* The gmin path of the whole IP is chaotic: one sample's mismatch decides whether it
-* converges. Where a factor of 10 misses, factors of 3 and 2 are tried, and the .ac
-* repeats the schedule that converged. An empty listing marks a miss.
-set found = 0
-foreach factor 10 3 2
-  if $found = 0
-    option gminfactor=$factor
-    op
-    print all > operating_point.txt
-    set found = `wc -l < operating_point.txt`
-    set op_factor = $factor
-  end
-end
-echo "op_gmin_factor = $op_factor"
 
 * measure the loop gain of the oscillator's and the filter's buffers
 ac dec 50 10k 3g

@@ -62,21 +62,6 @@ set num_threads=1
 * no transient fallback: an operating point that Newton, gmin and source stepping miss fails
 optran 1 1 1 0 0 0
 
-* disabled operating point
-* Where a gmin factor of 10 misses, factors of 3 and 2 are tried, and the transient repeats
-* the schedule that converged. An empty listing marks a miss.
-set found = 0
-foreach factor 10 3 2
-  if $found = 0
-    option gminfactor=$factor
-    op
-    print all > operating_point.txt
-    set found = `wc -l < operating_point.txt`
-    set op_factor = $factor
-  end
-end
-echo "op_gmin_factor = $op_factor"
-
 save v(xbp.n1)
 tran 5n 60u 0 20n
 wrdata step_tran.txt v(xbp.n1)

@@ -75,8 +75,9 @@ set num_threads=1
 * no A device here integrates an analog state, so the usual trtol stands
 set xtrtol=7
 
-* refuse ngspice's transient fallback, so that a failed operating point fails the run
-optran 0 1 1 0 0 0
+* no transient fallback: an operating point that Newton, gmin and source stepping miss fails
+optran 1 1 1 0 0 0
+
 save v(xdut.xosc.ni) v(done) v(error) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd)
 
 * run on to 20 us after done, which the timeout also raises

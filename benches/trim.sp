@@ -99,8 +99,6 @@ set num_threads=1
 option rshunt=1e11
 save v(xbp.n1) v(xbp.n2) v(vin) v(vcm) v(vbias)
 * no transient fallback: an operating point that Newton, gmin and source stepping miss fails
-* The gmin path is chaotic, so where a factor of 10 misses, factors of 3 and 2 are tried,
-* and the .ac repeats the schedule that converged. An empty listing marks a miss.
 optran 1 1 1 0 0 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let vl = @vdd[dc]
@@ -115,17 +113,6 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vb2 dc = $&v2
   alter vb3 dc = $&v3
   alter vb4 dc = $&v4
-  set found = 0
-  foreach factor 10 3 2
-    if $found = 0
-      option gminfactor=$factor
-      op
-      print all > operating_point.txt
-      set found = `wc -l < operating_point.txt`
-      set op_factor = $factor
-    end
-  end
-  echo "op_gmin_factor = $op_factor"
   ac dec 200 300k 3meg
   let gain = db(v(xbp.n1) / v(vin))
   wrdata trim_ac_$code gain

@@ -170,8 +170,10 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=MDB l=0.45u w=1u ng=1 m=1 mod
 T {holds ramp2 at vdd until ready} 1250 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 -170 0 0 {name=CB model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
 T {1.5 pF to vdd, RC 1.5 us} 1510 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1400 150 0 0 {name=RB w=0.5e-6 l=180e-6 model=rhigh body=vss spiceprefix=X b=7 m=1}
-T {8 x 180 um, about 3.9 MOhm at tt} 1420 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1400 150 0 0 {name=RB w=0.5e-6 l=232e-6 model=rhigh body=vss spiceprefix=X b=7 m=1}
+T {8 x 232 um, about 5.0 MOhm at tt: release five
+tail-ramp time constants after ready, where the
+bypass moves vbias by under 1%} 1420 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1310 250 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 1310 280 0 0 {name=l2 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=MSB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

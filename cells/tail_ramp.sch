@@ -16,9 +16,9 @@ C {devices/iopin.sym} -100 120 0 0 {name=p5 lab=readyb}
 C {devices/lab_pin.sym} 100 140 0 0 {name=l1 lab=vbias}
 N 100 140 400 140 {lab=vbias}
 N 200 140 200 170 {lab=vbias}
-C {sg13g2_pr/rhigh.sym} 200 200 0 0 {name=R1 w=0.5e-6 l=43.1e-6 model=rhigh body=vss spiceprefix=X b=7 m=1}
-T {8 x 43 um, about 0.96 MOhm at tt: with the
-tails' own 4.3 pF about 4 us; 0.3 MOhm with
+C {sg13g2_pr/rhigh.sym} 200 200 0 0 {name=R1 w=0.5e-6 l=33.6e-6 model=rhigh body=vss spiceprefix=X b=7 m=1}
+T {8 x 34 um, about 0.75 MOhm at tt: with the
+tails' own 4.3 pF about 3.2 us; 0.3 MOhm with
 6.3 pF (2 us) left node i 102 mV off vcm at
 ss_cold, 0.6 MOhm 57 mV (scratch start runs)} 0 230 0 0 0.2 0.2 {}
 N 200 230 200 300 {lab=vtail}

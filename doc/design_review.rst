@@ -178,3 +178,73 @@ The first landed schematic was measured at tt, with short runs at ss_cold and 3.
      - The drift bench judged only -20, 27 and 85 C, timed while the amplitude still grew.
      - The drift bench judges -20, 0, 27, 55 and 85 C, each timed over at least 10 cycles after every peak lies within 2% of the final amplitude, in 60 us runs.
      - drift bench at every corner, row ``drift``: 3.48, 3.06 and 3.94% at tt, ss_cold and ff_hot in the CI run named in the README (schematic); the supply row ``drift_supply`` misses at tt and ss_cold and stands in ``signoff/pending``
+
+Review of the drawn core
+------------------------
+
+The landed project with its drawn and extracted core was measured again outside the project. What held is recorded in the design notes; the findings below are what the rows did not see. D1 to D4 and D11 are repaired here, D5 to D7 belong to the rework of the OTA family, and D8 to D10 wait until the whole specification is built. A finding not repaired stands in ``signoff/pending`` under its ID.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - major
+     - The enabled IP had no operating point at mismatch seeds 70003 and 80006 (tt): gmin, true gmin and source stepping failed, and the transient fallback stopped on xdut.xbias.vx. The ten CI seeds converged by the luck of the draw.
+     - The start delay's keepers are gone: their latch made gmin stepping switch the whole IP on in one step, and every ff_hot sample of one seed failed with them. The pair bench's 10 GOhm shunt, which made it worse, is gone too, and node i is clamped 30 mV above vcm for the .ac, so the squarer sits outside its hysteresis and the point is unique. The remaining misses of the usual gmin schedule are chaotic (5 to 8 of 90 samples), so the pair and stability benches run the deck again with gmin factors of 3 and 2 where one misses, and print op_tries. Every deck switches ngspice's transient fallback off with ``optran 1 1 1 0 0 0``, so a missed point fails the run.
+     - rows ``op_fallbacks_*`` (zero) on every bench and cell configuration; ``make other-seeds``: pair samples 90001 to 90010 at tt and 90001 to 90005 at ss_cold and ff_hot, results below
+   * - D2
+     - major
+     - Loaded by the whole IP, the vcm buffers had 56.6 and 54.2 degrees of phase margin at tt and 46.4 and 43.4 at ff_hot, with 23 and 26% overshoot on a 10 mV step. No row covered them.
+     - Class-AB sink carried by a follower and C2 from the output gate, C1 0.22 pF with about 100 kOhm, a fixed 0.38 pF load, and 0.49 pF on the start buffer, which drives only an open hold switch.
+     - stability bench at every corner, rows ``buffer_phase_margin_osc``, ``_bp`` and ``_start`` (at least 60 degrees): 78.4, 76.3 and 86.7 degrees at tt, 77.2, 78.2 and 75.4 at ss_cold, 69.1, 65.9 and 93.3 at ff_hot (schematic buffers, extracted core; scratch stability runs before the CI run)
+   * - D3
+     - major
+     - Node i was held on vstart, a tap of the divider that feeds both vcm buffers, so the held OTAs' currents moved vcm: an outer loop of gain 0.66 to 0.77, and at ff_hot the divider rose 275 mV after enable.
+     - A third vcm_buffer copies vstart (vstart_buf), and node i is held on that copy. The divider then stays within 7 mV at the same enable.
+     - pair bench at every corner: held offsets of node i and node q from vcm just before the first release (``held_i_mv``, ``held_q_mv``), and D1's run
+   * - D4
+     - major
+     - At ff_hot with the common 1 TOhm shunt the first enable moved node i 110.5 mV and filter node 1 113.1 mV from vcm; the rows passed only on the pair bench's 10 GOhm.
+     - The held OTAs source about 10 uA into their holds for about 1 us when their tails come up, more than the buffers can sink. The OTAs' tail line now rises through the tail_ramp cell (0.96 MOhm into the tail gates, about 4 us) while the buffers on vbias itself are already running, and release comes about three time constants after ready, where a bypass closes. The pair bench runs at the common shunt and enables twice, the second time after 1 us off.
+     - rows ``startup_excursion_oscillator``, ``startup_excursion_filter`` and ``startup_vbias_overshoot`` on the pair bench at every corner, the worse of both enables: node i 53.6, 57.8 and 52.1 mV (30 mV of it the start offset) and filter node 1 30.5, 24.5 and 19.3 mV at tt, ss_cold and ff_hot (scratch pair runs before the CI run)
+   * - D5
+     - major
+     - The trim segments of the OTA input pairs lie off the pair's centroid by up to 20 and 36 um, the mirrors are not interdigitated, and no input array has a guard ring.
+     - Repaired later, in the rework of the OTA family.
+     - ``signoff/pending``, review_D5
+   * - D6
+     - major
+     - The project's wide-metal spacing check runs shielded, so two wide lines side by side pass.
+     - Repaired later, with the OTA family's layout.
+     - ``signoff/pending``, review_D6
+   * - D7
+     - major
+     - From 3.0 to 3.6 V one ota's gm rises 1.64% with vbias fixed, 0.81 points of it from vcm moving the tail drains, so drift_supply misses at tt and ss_cold.
+     - Repaired later: tails that ignore their drain voltage, in the rework of the OTA family.
+     - ``signoff/pending``, drift_supply and review_D7
+   * - D8
+     - minor
+     - THD at the pins 1.32% (tt) and 1.88% (ff_hot) from the class-A followers; osc_i leads osc_q by 88.90 degrees with 8.6% less amplitude.
+     - Not repaired yet: followers, loads and rows for THD and quadrature at the pins, once the specification is built.
+     - ``signoff/pending``, review_D8
+   * - D9
+     - minor
+     - The hot end is half compensated: one ota's gm moves -0.43% at -20 C and -3.46% at 85 C at tt.
+     - Not repaired yet: the stretch drift row at every corner.
+     - ``signoff/pending``, review_D9
+   * - D10
+     - minor
+     - Tracking compares the large-signal oscillator with the small-signal filter; in operation the tone's phase puts the filter's centre 0.9 to 1.4% lower.
+     - Not repaired yet: the tone's phase through the filter as a printed figure.
+     - ``signoff/pending``, review_D10
+   * - D11
+     - major
+     - CI spent about 355 CPU-minutes, which two cores cannot run within CI's 120 minutes.
+     - The system bench clocks from a breakpoint-free tanh source through its 100 Ohm without the 1 ps pin capacitor and ends 20 us after done; the drift bench finds its code in one run, stops each run once settled and leaves the filter half out; the bias fault now reruns a short supply bench. The cost of every bench is in ``doc/ci-budget.md``.
+     - ``make check-two-cores``, recorded in the README

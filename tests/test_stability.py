@@ -116,7 +116,7 @@ def write_response(path, frequencies, responses):
     numpy.savetxt(path, numpy.column_stack(columns))
 
 
-RUSAGE = "op_gmin_factor = 10\nTotal iterations = 4100\nTotal analysis time (seconds) = 12.5\n"
+RUSAGE = "Total iterations = 4100\nTotal analysis time (seconds) = 12.5\n"
 
 
 def run_folder(tmp_path, log=RUSAGE):

@@ -344,16 +344,6 @@ def test_fallbacks_are_counted(tmp_path):
     assert op_fallbacks("Note: Dynamic gmin stepping completed\n") == 0
 
 
-def test_gmin_schedules_take_the_hardest_point_and_need_a_known_one():
-    from tone_measure.bench import op_schedules
-    assert op_schedules("op_gmin_factor = 10\nop_gmin_factor = 3\nop_gmin_factor = 10\n") == 2
-    assert op_schedules("op_gmin_factor = 2\nop_gmin_factor = 10\n") == 3
-    with pytest.raises(MeasureError):
-        op_schedules("op_gmin_factor = 5\n")
-    with pytest.raises(MeasureError):
-        op_schedules("Total iterations = 12\n")
-
-
 def test_newton_iterations_take_the_last_total_and_need_one():
     from tone_measure.bench import newton_iterations
     assert newton_iterations("Total iterations = 120\nTotal iterations = 4711\n") == 4711

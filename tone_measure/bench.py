@@ -30,21 +30,6 @@ def op_fallbacks(log):
     return log.count("Transient op started")
 
 
-GMIN_SCHEDULES = (10, 3, 2)
-
-
-def op_schedules(log):
-    """The most gmin schedules that any operating point of a run needed: 1 where the usual
-    factor of 10 always converged, up to 3."""
-    found = re.findall(r"^op_gmin_factor = (\S+)\s*$", log, re.M)
-    if not found:
-        raise MeasureError("the log names no gmin schedule")
-    try:
-        return max(GMIN_SCHEDULES.index(int(float(value))) + 1 for value in found)
-    except ValueError:
-        raise MeasureError(f"an unknown gmin schedule in {found}") from None
-
-
 def newton_iterations(log):
     """Newton iterations of an ngspice run, from the lines that rusage all prints."""
     found = re.findall(r"Total iterations = (\d+)", log)

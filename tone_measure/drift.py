@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import waveform
-from .bench import main, report
+from .bench import main, newton_iterations, op_fallbacks, report
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["circuits/tone_analog.spice", "circuits/quadrature.spice"]
@@ -155,8 +155,9 @@ celectrode electrode vin 10p
 .control
 set num_threads=1
 option temp={temperature}
-* refuse ngspice's transient fallback, so that a failed operating point fails the run
-optran 0 1 1 0 0 0
+* no transient fallback: an operating point that Newton, gmin and source stepping miss fails
+optran 1 1 1 0 0 0
+
 save v(xdut.xosc.ni)
 
 * run in stretches, and ask the bench after each whether to step the code or stop
@@ -231,19 +232,19 @@ class Runner:
 
         # refuse a failed run and count its cost
         log = (place / "run.log").read_text(errors="replace")
-        self.fallbacks += log.count("Transient op started")
-        counts = re.findall(r"Total iterations = (\d+)", log)
-        self.iterations += int(counts[-1]) if counts else 0
+        self.fallbacks += op_fallbacks(log)
         if os.waitstatus_to_exitcode(status) != 0 or ERRORS.search(log):
             report("op_fallbacks", self.fallbacks)
             raise waveform.MeasureError(f"ngspice failed in {place}")
+        iterations = newton_iterations(log)
+        self.iterations += iterations
 
         found = timed_segments(place)
         for part, (value, amplitude, settled, start) in found.items():
             since = "enable" if start == ENABLE else "the code step"
             print(f"  {place.name}: code {part}, {value / 1e6:.5f} MHz, {amplitude * 1e3:.1f} mV, peaks settled"
                   f" {settled * 1e6:.1f} us after {since}", flush=True)
-        print(f"  {place.name}: {int(counts[-1]) if counts else 0} iterations, {usage.ru_utime + usage.ru_stime:.1f} CPU s", flush=True)
+        print(f"  {place.name}: {iterations} iterations, {usage.ru_utime + usage.ru_stime:.1f} CPU s", flush=True)
         return {part: values[0] for part, values in found.items()}
 
 
@@ -266,7 +267,7 @@ def measure(folder):
     report("drift_pct", waveform.worst_deviation_pct(list(held.values()), reference))
     report("supply_pct", abs(high - low) / reference * 100)
     report("op_fallbacks", runner.fallbacks)
-    report("iterations", runner.iterations)
+    report("newton_iterations", runner.iterations)
     report("cpu_s", runner.cpu)
 
 

@@ -4,8 +4,8 @@ import math
 
 import numpy
 
-from . import waveform
-from .bench import cpu_seconds, main, newton_iterations, op_fallbacks, op_schedules, report, run_log
+from . import deck, waveform
+from .bench import main, newton_iterations, op_fallbacks, report, run_log
 
 START_WINDOW = 5e-6
 # The held offset is read over the last HELD_WINDOW before the first release.
@@ -83,7 +83,7 @@ def measure(folder):
 
     # start-up transient after each enable, the first from the disabled operating point
     settled = float(vbias[t >= window].mean())
-    overshoot = max(waveform.overshoot_pct(t, vbias, settled, edge, edge + START_WINDOW) for edge in enables)
+    peak = max(waveform.overshoot_pct(t, vbias, settled, edge, edge + START_WINDOW) for edge in enables)
     excursion_i = max(waveform.excursion(t, node, vcm, edge, edge + START_WINDOW) for edge in enables)
     excursion_bp = max(waveform.excursion(t, filtered, vcm, edge, edge + START_WINDOW) for edge in enables)
     held_i, held_q, release_after = held_offsets(t, node, node_q, vcm, release, enables[0])
@@ -130,7 +130,9 @@ def measure(folder):
     report("start_us", start * 1e6)
     report("amp_mv", amplitude * 1e3)
     report("tone_in_mv", tone_in * 1e3)
-    report("vbias_overshoot_pct", overshoot)
+    # A vbias that stays under its settled value has no overshoot; the signed peak is kept too.
+    report("vbias_overshoot_pct", max(0.0, peak))
+    report("vbias_peak_pct", peak)
     report("excursion_i_mv", excursion_i * 1e3)
     report("excursion_bp_mv", excursion_bp * 1e3)
     report("vcm_ripple_mv", vcm_ripple * 1e3)
@@ -149,10 +151,16 @@ def measure(folder):
     report("held_q_mv", held_q * 1e3)
     report("release_us", release_after * 1e6)
     report("op_fallbacks", op_fallbacks(log))
-    report("op_schedules", op_schedules(log))
     report("newton_iterations", newton_iterations(log))
-    report("cpu_s", cpu_seconds(log))
+
+
+def bench(folder):
+    """Run the deck at the configuration's corner, then measure it."""
+    _, tries, cpu = deck.run(deck.ROOT / "benches/pair.sp", folder)
+    measure(folder)
+    report("op_tries", tries)
+    report("cpu_s", cpu)
 
 
 if __name__ == "__main__":
-    main(measure)
+    main(bench)

@@ -4,8 +4,8 @@ import math
 
 import numpy
 
-from . import waveform
-from .bench import cpu_seconds, main, newton_iterations, op_fallbacks, op_schedules, report, run_log
+from . import deck, waveform
+from .bench import main, newton_iterations, op_fallbacks, report, run_log
 
 # buffer name, data file and its place in that file; each buffer's response is written
 # as two real vectors, its real and imaginary parts
@@ -116,10 +116,16 @@ def measure(folder):
         report(f"crossover_{buffer}_mhz", crossover / 1e6)
         report(f"gain_margin_{buffer}_db", gain)
     report("op_fallbacks", op_fallbacks(log))
-    report("op_schedules", op_schedules(log))
     report("newton_iterations", newton_iterations(log))
-    report("cpu_s", cpu_seconds(log))
+
+
+def bench(folder):
+    """Run the deck at the configuration's corner, then measure it."""
+    _, tries, cpu = deck.run(deck.ROOT / "benches/stability.sp", folder)
+    measure(folder)
+    report("op_tries", tries)
+    report("cpu_s", cpu)
 
 
 if __name__ == "__main__":
-    main(measure)
+    main(bench)

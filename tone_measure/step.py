@@ -1,7 +1,7 @@
 """Step bench figure: filter ringing after an input step"""
 
 from . import waveform
-from .bench import cpu_seconds, main, newton_iterations, op_fallbacks, op_schedules, report, run_log
+from .bench import cpu_seconds, main, newton_iterations, op_fallbacks, report, run_log
 
 
 def measure(folder):
@@ -17,7 +17,6 @@ def measure(folder):
     report("ring_pct", waveform.ringing_pct(t, node, final, step, 10e-6))
     report("level_shift_mv", (final - before) * 1e3)
     report("op_fallbacks", op_fallbacks(log))
-    report("op_schedules", op_schedules(log))
     report("newton_iterations", newton_iterations(log))
     report("cpu_s", cpu_seconds(log))
 

@@ -3,7 +3,7 @@
 import numpy
 
 from . import waveform
-from .bench import cpu_seconds, main, newton_iterations, op_fallbacks, op_schedules, report, run_log
+from .bench import cpu_seconds, main, newton_iterations, op_fallbacks, report, run_log
 
 CODES = 32
 
@@ -29,7 +29,6 @@ def measure(folder):
     report("step_max_pct", float(numpy.max(numpy.abs(steps))))
     report("step_min_pct", float(numpy.min(steps)))
     report("op_fallbacks", op_fallbacks(log))
-    report("op_schedules", op_schedules(log))
     report("newton_iterations", newton_iterations(log))
     report("cpu_s", cpu_seconds(log))
 

@@ -212,4 +212,24 @@ The review found the enabled IP without an operating point at two of fourteen mi
 - ngspice's `optran` command takes Newton's own first iteration as its first flag, so `optran 0 1 1 0 0 0` skips plain Newton altogether and leaves every point to gmin stepping. The benches use `optran 1 1 1 0 0 0`: Newton, gmin stepping and source stepping, and no transient fallback.
 - After the buffered start offset went in, 20 of 88 samples failed, and at ff_hot every sample of seed 8 failed dynamic gmin stepping. The bias source, start delay and enable shifter alone converged (30 of 30 at ff_hot), and so did a lone OTA; adding either the oscillator or the filter made every ff_hot sample of seed 8 fail.
 - Stepping the shunt on every node from 1 MOhm to 1 TOhm on a failing sample showed why. Under a heavy shunt the weak pull-up of the start delay's sense node loses, ready stays low and the whole IP stays off; between 3 and 10 MOhm ready flips and the whole IP switches on in one step, which Newton cannot follow. The keeper on each sense node (a weak PMOS from readyb back onto sense1) made that flip a latch, a fold on the gmin path. Without the keepers 9 of 10 failing samples converged, and 85 of 90 over the whole set. The ramps fall monotonically and cross the trip point at about 1.6 V/us, so the sense stages need no hysteresis; the delays stayed 0.556 and 2.544 us at ff_hot (scratch start run). A stronger sense pull-up (0.6 by 1 um) gave no further gain (82 of 90).
-- The remaining misses move from sample to sample with any small change (a 100 GOhm shunt, a gmin factor of 3, the squarer out of its hysteresis) and are chaotic, not tied to one block. The inputs of the OTAs' off trim segments float on leakage: their sources moved 60 mV between 10 and 100 GOhm of shunt. With node i clamped 30 mV above vcm, as the hold starts it, the squarer sits outside its hysteresis and the clamped point has one solution. A gmin factor of 3 found 9 of the 10 points that the factor of 10 missed. Every bench that takes a whole-IP operating point therefore tries factors of 10, 3 and 2 in turn, marks a miss by an empty listing of the solution, and lets the analysis that follows repeat the schedule that converged.
+- The remaining misses move from sample to sample with any small change (a 100 GOhm shunt, a gmin factor of 3, node damping, the squarer out of its hysteresis) and are chaotic rather than tied to one block: 8 of 90 with the class-AB buffers and the tail ramp, 5 of 90 with `option nodedamping`, 6 of 90 with stronger sense stages in the start delay, 72 of 90 by source stepping alone and 82 of 90 with 30 fixed gmin steps (scratch runs of the operating point). Stepping the node shunt on a failing sample converged at every shunt down to 300 GOhm and failed only in the last step to 1 TOhm, where the inputs of the OTAs' off trim segments and the squarer's unused mirror float on leakage (they moved 24 to 36 mV between 100 and 300 GOhm). With node i clamped 30 mV above vcm, as the hold starts it, the squarer sits outside its hysteresis and the clamped point has one solution; a gmin factor of 3 found 9 of the 10 points that the factor of 10 missed, and factors of 10, 3 and 2 in turn found all 90. A second `op` in the same deck is no way out, because signoff rightly voids a run with any ngspice error line, and the first schedule's miss prints one. The pair and stability benches, which take the enabled IP's operating point, therefore run as commands (tone_measure/deck.py) that run the whole deck again with the next schedule where one misses, keep the missed run's log, and print op_tries. The disabled operating point at the start of the transients converged at all 90 samples with the usual schedule, and the filter alone at all 32 codes of the trim bench at ff_hot.
+
+## vcm buffers with the IP's load
+
+The stability bench measures each buffer's loop in the whole IP enabled at code 14, with the pair bench's pin loads and electrode network and the oscillator held through 1 kOhm from each integrator node. An AC current into the buffer's input (vcm, or vstart for the start buffer) gives H = v(out)/v(in), and the loop gain of a unity-gain follower is T = H/(1 - H), so the IP's netlist stays untouched. The copy of vcm that holds the oscillator follows vcm at DC only: a copy that followed the test signal drove the oscillator nodes with it, and their OTAs coupled it onto vcm_osc past the buffer, so the oscillator buffer read 62.1 degrees instead of 45.8 at ff_hot. On the cell alone the method agreed with a series source at M1's gate within 1.5 degrees from 0.5 pF of load upward, reading low (53.4 against 54.6 degrees at ff_hot into 0.5 pF); into 30 fF the input pair couples the input onto the output past the amplifier and the injection reads far low (41.5 against 88.0 degrees at tt), while the gain margins still agree. The bench reproduced the review's ff_hot figures, 45.8 and 42.9 against 46.4 and 43.4 degrees.
+
+Failures met on the way:
+- The Miller cell could not meet 60 degrees from 30 fF to 1.1 pF at all three corners without raising its output impedance at 1 MHz by a third or more: over 200 cell-alone variants of C1, R1, MP3, the tail and the sink, the best was 63.8 degrees at 3.94 kOhm at tt. At 1 pF the output pole gm/CL of MP3 (36 uS) lies near 5.6 MHz, below the 10 MHz crossover, and only R1's zero held the margin up, which fails at ff_hot where the input pair's gm rises; into a light load the same 175 kOhm let the loop gain flatten above unity, and the start buffer crossed over at 70 MHz (17.0 degrees at ss_cold).
+- The sink was therefore made class AB: C2, through the follower MF, carries the output gate's swing onto the sink gate above about 0.4 MHz, so that M4's transconductance adds to MP3's. Straight on the gate, C2 loaded the gate node (42.5 degrees at tt into 1.1 pF). With the lower output impedance C1 rose to 0.22 pF and R1 fell to about 100 kOhm, and C3 (0.38 pF) keeps the loop away from the light-load case.
+- The class-AB sink made the start worse. While disabled the output gate sits at vdd; when vbias rises the gate falls and C2 pulls the sink gate 0.33 V below ground, so M4 carries nothing for about 1 us while the held OTAs push their start current into the outputs, and node i rose 538 mV above vcm at tt and 731 mV at ff_hot. A start clamp (MP6, from the mirror onto the sink gate) brought that to 183 and 198 mV, but lost the enabled operating point at ff_hot, where gmin and source stepping both failed. The tail ramp of the next section takes the start current away at its source, and MP6 was removed.
+- The class-AB cell lowered the buffer's output impedance at the oscillator's 1.18 MHz in the IP from about 1.73 to 1.67 kOhm at ff_hot, but the 1 MHz ripple on vcm_bp rose from 1.066 to 1.10 mV (pair bench at ff_hot), so the ripple is not set by the small-signal impedance alone; the cause was not traced, and vcm_ripple stays in the pending list.
+- The start buffer drives only an open hold switch once released. With the cell's own 0.38 pF its loop had 59.7 degrees at ss_cold; 0.49 pF of cap_cmim on vstart_buf gives it 75.4 degrees (stability bench, schematic buffers).
+
+## Start current of the held OTAs
+
+At ff_hot, with the common 1 TOhm shunt, the first enable moved node i 231 mV and filter node 1 303 mV above vcm once node i was held on the buffered offset (scratch start runs, schematic buffers, extracted core). The divider stayed within 7 mV; the buffer outputs rose instead. When ready frees vbias, each OTA's PMOS output cascode (vcp, from a long diode stack) comes up before its NMOS mirror cascode (vcn, a slower chain), so the held OTAs source several microamps into their held outputs for about 1 us, about 10 uA into each of vcm_bp and vcm_osc, more than a class-A sink of 3.3 uA can take.
+
+Failures met on the way:
+- A slower ready edge (readyb through 2 MOhm and 1 pF) delayed the rise of vbias to 4.5 us but left the rise itself at about 0.5 us, because the pull-down on vx lets go over two decades of its subthreshold current, and the excursions stayed at 200 to 260 mV.
+- A start-only sink of 13 uA on each buffer output, switched on from enable to release and biased from vbias, pulled the outputs down instead (node i 207 to 243 mV below vcm), because it came up with vbias before the buffer's output stage could source against it.
+- The OTAs' tail line was then taken from vbias through a resistor, with the vcm buffers left on vbias itself, so that the buffers run before the OTAs come up. With 0.3 MOhm and 2 pF node i still moved 102 mV at ss_cold (30 mV of it the start offset); with 0.6 MOhm 57 mV. The cell tail_ramp has 0.96 MOhm of rhigh into the tail gates' own capacitance, about 4.3 pF, a time constant near 4 us, a pull-down that empties the line from every disable until ready, and a bypass from release on, so that the code steps settle on the tail gates as before. The release delay was lengthened (RB from 8 x 43 to 8 x 180 um of rhigh) so that release comes about three time constants after ready: 13.2, 17.8 and 8.9 us after en at tt, ss_cold and ff_hot, with the tail line at 94.9, 96.0 and 94.2% of vbias when the bypass closes (scratch start runs). The start rows then read 53.6, 57.8 and 52.1 mV for node i and 30.5, 24.5 and 19.3 mV for filter node 1 at tt, ss_cold and ff_hot over both enables (pair bench, runs build/pair_r_CORNER), where node i includes its 30 mV offset, and the oscillator reaches 90% of its amplitude 22.9, 29.6 and 17.2 us after the re-enable.
