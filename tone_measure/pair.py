@@ -86,7 +86,7 @@ def measure(folder):
     peak = max(waveform.overshoot_pct(t, vbias, settled, edge, edge + START_WINDOW) for edge in enables)
     excursion_i = max(waveform.excursion(t, node, vcm, edge, edge + START_WINDOW) for edge in enables)
     excursion_bp = max(waveform.excursion(t, filtered, vcm, edge, edge + START_WINDOW) for edge in enables)
-    held_i, held_q, release_after = held_offsets(t, node, node_q, vcm, release, enables[0])
+    held_i, held_q, release_after = held_offsets(t, node, node_q, vcm, release, enable)
 
     # the .ac's operating point against the end of the transient
     vbias_op = waveform.log_value(log, "vbias_op")

@@ -75,7 +75,7 @@ def measure(folder):
     report("code", code)
     report("search_us", (end - enable) * 1e6)
     report("idd_ua", current * 1e6)
-    report("iterations", iterations(log))
+    report("newton_iterations", iterations(log))
 
 
 if __name__ == "__main__":

@@ -232,4 +232,5 @@ At ff_hot, with the common 1 TOhm shunt, the first enable moved node i 231 mV an
 Failures met on the way:
 - A slower ready edge (readyb through 2 MOhm and 1 pF) delayed the rise of vbias to 4.5 us but left the rise itself at about 0.5 us, because the pull-down on vx lets go over two decades of its subthreshold current, and the excursions stayed at 200 to 260 mV.
 - A start-only sink of 13 uA on each buffer output, switched on from enable to release and biased from vbias, pulled the outputs down instead (node i 207 to 243 mV below vcm), because it came up with vbias before the buffer's output stage could source against it.
-- The OTAs' tail line was then taken from vbias through a resistor, with the vcm buffers left on vbias itself, so that the buffers run before the OTAs come up. With 0.3 MOhm and 2 pF node i still moved 102 mV at ss_cold (30 mV of it the start offset); with 0.6 MOhm 57 mV. The cell tail_ramp has 0.96 MOhm of rhigh into the tail gates' own capacitance, about 4.3 pF, a time constant near 4 us, a pull-down that empties the line from every disable until ready, and a bypass from release on, so that the code steps settle on the tail gates as before. The release delay was lengthened (RB from 8 x 43 to 8 x 180 um of rhigh) so that release comes about three time constants after ready: 13.2, 17.8 and 8.9 us after en at tt, ss_cold and ff_hot, with the tail line at 94.9, 96.0 and 94.2% of vbias when the bypass closes (scratch start runs). The start rows then read 53.6, 57.8 and 52.1 mV for node i and 30.5, 24.5 and 19.3 mV for filter node 1 at tt, ss_cold and ff_hot over both enables (pair bench, runs build/pair_r_CORNER), where node i includes its 30 mV offset, and the oscillator reaches 90% of its amplitude 22.9, 29.6 and 17.2 us after the re-enable.
+- The OTAs' tail line was then taken from vbias through a resistor, with the vcm buffers left on vbias itself, so that the buffers run before the OTAs come up. With 0.3 MOhm and 2 pF node i still moved 102 mV at ss_cold (30 mV of it the start offset); with 0.6 MOhm 57 mV. The cell tail_ramp feeds the tail gates' own capacitance, about 4.3 pF, through rhigh, empties the line from every disable until ready, and bypasses the resistor from release on, so that the code steps settle on the tail gates as before. With 0.96 MOhm (about 4 us) and release three time constants after ready the start rows read 53.6, 57.8 and 52.1 mV for node i and 30.5, 24.5 and 19.3 mV for filter node 1 at tt, ss_cold and ff_hot over both enables (pair bench, runs build/pair_r_CORNER), where node i includes its 30 mV offset.
+- But there the bypass closed with the tail line 4% short of vbias and pulled vbias 3.1% down at ss_cold, which put the bias source's settling after power-up at 22.7 us, over the 20 us of bias_startup (bias bench). A 10 pF reservoir on vbias held that to 1.1% but slowed the code-step recovery to 0.89 us. The resistor is now 0.75 MOhm (about 3.2 us) and release comes five time constants after ready (RB of the start delay 8 x 232 um): release 22.8 us after en at ss_cold, bias_startup 10.4 us after power-up and 5.0 us after enable, and the code step recovers in 0.40 us (bias bench at ss_cold). The first enable then moves node i 50 and 53 mV and filter node 1 7 and 10 mV at tt and ss_cold (scratch start runs).
