@@ -28,7 +28,7 @@ def test_samples_of_any_corner_are_read(tmp_path):
     for index, value in ((90001, 2.0), (90002, 3.0)):
         sample = tmp_path / f"ff_hot_sample_{index}"
         sample.mkdir()
-        (sample / "post.log").write_text(f"track_pct = {value}\n")
+        (sample / "command.log").write_text(f"track_pct = {value}\n")
     text = mismatch.summary(mismatch.read_samples(tmp_path), 2)
     assert "ff_hot_sample_90002: 3.000 %" in text
 

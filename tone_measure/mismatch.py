@@ -14,8 +14,12 @@ def read_samples(folder):
     samples = sorted(Path(folder).glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     values = {}
     for sample in samples:
-        log = sample / "post.log"
-        found = FIGURE.findall(log.read_text(errors="replace")) if log.is_file() else []
+        # a deck bench prints its figures in post.log, a command bench in command.log
+        found = []
+        for name in ("command.log", "post.log"):
+            log = sample / name
+            if log.is_file():
+                found += FIGURE.findall(log.read_text(errors="replace"))
         values[sample.name] = float(found[-1]) if found else None
     return values
 

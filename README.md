@@ -2,20 +2,22 @@
 
 The tone IP is a 1.00 MHz quadrature sine source and a matched bandpass receive filter for a wearable bioimpedance chip on IHP SG13G2. It runs from a 3.0 to 3.6 V supply, with its trim logic on a separate 1.2 V supply. The oscillator and the filter are gm-C circuits built from the same OTA cells on 4.46 pF cap_cmim integrators, so their frequencies move together over process and temperature.
 
-Every OTA tail is gated by one voltage, vbias, from an all-MOS temperature-dependent source. vbias rises with temperature, so tail current rises as mobility falls and gm stays flat from -20 to 85 C without retrimming. Process spread is removed once, at enable, by a 5-bit tail code shared by all OTAs. A successive-approximation search in SystemVerilog sets the code by counting 16 oscillator cycles against the 16 MHz reference.
+Every OTA tail is gated by one voltage, vbias, from an all-MOS temperature-dependent source, which reaches the tails through a start ramp that the IP bypasses once it runs. vbias rises with temperature, so tail current rises as mobility falls and gm stays flat from -20 to 85 C without retrimming. Process spread is removed once, at enable, by a 5-bit tail code shared by all OTAs. A successive-approximation search in SystemVerilog sets the code by counting 16 oscillator cycles against the 16 MHz reference.
 
 ```
-   en ─► level_shifter ─► en_hv ─┬──────────────────────────────► bias_source ─► vbias, vcm ─┬──────────────┐
-                                 └─► start_delay ─► ready ──────────────┘                    │              │
-                                          └───────► release (holds) ─────────────────────────┤              │
-                                                                                             ▼              ▼
-                                                                             quadrature oscillator   bandpass filter ◄─ vin
-                                                                             (4 OTAs, 2 x 4.46 pF)   (4 OTAs, 2 x 4.46 pF)
-                   code_hv[4:0] ─────────────────────────────────────────────────────┴──────────────┘   │      │
-                        ▲                                  followers ─► osc_i, osc_q          followers ─► bp_out, lp_out
-              level_shifter x5                                      │
-                        │                           comparator (hysteretic) ─► osc_clk (1.2 V)
-   clk_ref ─► trim_search (SystemVerilog, sg13g2_stdcell) ◄──────────┘
+   en ─► level_shifter ─► en_hv ─┬───────────────────────────► bias_source ─► vbias, vcm, vstart
+                                 └─► start_delay ─► ready ─────────┘              │
+                                          │                                       ├─► vcm_buffer x3 ─► vcm_osc, vcm_bp, vstart_buf
+                                          └──► release ──────────────► tail_ramp ◄┘        │
+                                             (holds, bypass)              │ vtail          │
+                                                                          ▼                ▼
+                                                          quadrature oscillator   bandpass filter ◄─ vin
+                                                          (4 OTAs, 2 x 4.13 pF)   (4 OTAs, 2 x 4.13 pF)
+                   code_hv[4:0] ──────────────────────────────────┴──────────────┘   │      │
+                        ▲                           followers ─► osc_i, osc_q   followers ─► bp_out, lp_out
+              level_shifter x5                               │
+                        │                    comparator (hysteretic) ─► osc_clk (1.2 V)
+   clk_ref ─► trim_search (SystemVerilog, sg13g2_stdcell) ◄──┘
               code[4:0], done, error (1.2 V)
 ```
 
@@ -81,7 +83,8 @@ Leaf cells are xschem schematics in `cells/`, edited directly in xschem or as te
 | Cell | Content |
 |---|---|
 | bias_source | Vgs/R reference on rppd, cascoded copy into two stacked diodes that set vx above M13's ZTC point; M12 (follower from vdd, below its ZTC point) and M13 (from vbias to vss, above its ZTC point) make vbias; vcm and vstart from an rhigh divider; start-up and power-down on en, vx and vbias held down until ready |
-| start_delay | two equal stages, each an rhigh resistor discharging a cap_cmim that the disable resets, a sense inverter with a weak latch: ready after about 0.8 us, then release after about 3.7 us (tt) |
+| start_delay | two stages, each an rhigh resistor discharging a cap_cmim that the disable resets into a ratioed sense inverter without a latch: ready after about 0.8 us, then release five tail-ramp time constants later |
+| tail_ramp | the OTAs' tail line vtail from vbias through 0.75 MOhm of rhigh into the tail gates (about 3.2 us), held low until ready and bypassed from release on, so the OTAs come up slowly while the vcm buffers already run |
 | ota | segmented NMOS pair, 14 base units and segments of 4, 2, 1, 1/2 and 1/4 units with their own tails, one unit worth four code steps, so f = f14 (56 + code) / 70; cascoded 1:1 mirrors |
 | ota_damping | the ota's input stage with 3:1 output mirrors |
 | ota_negative | the same code scheme in weak inversion, gm about 1.2 times ota_damping's, which limits the amplitude |
@@ -89,10 +92,10 @@ Leaf cells are xschem schematics in `cells/`, edited directly in xschem or as te
 | integrator_cap | 4.13 pF cap_cmim with 2.02 kOhm of rppd in series, whose phase lead cancels the extracted OTAs' lag at 1 MHz |
 | level_shifter | 1.2 V to vdd, cross-coupled sg13_hv PMOS with sg13_hv pull-downs |
 | comparator | hysteretic PMOS-input comparator with a level-down latch onto vdd_logic |
-| vcm_buffer | two-stage unity-gain follower of the divider's vcm, about 4.5 uA, one for the oscillator (vcm_osc) and one for the filter (vcm_bp); tied to the divider while disabled |
+| vcm_buffer | two-stage unity-gain follower with a class-AB sink (a follower and 0.38 pF carry the output gate's swing onto the sink gate), about 5.2 uA at tt; one for the oscillator (vcm_osc), one for the filter (vcm_bp) and one for the start offset (vstart_buf); tied to the divider while disabled |
 | bandpass | drawn filter core: gm1 and gm2 (ota_damping, gain 1), gm3 and gm4 (ota), a dummy ota_negative input on node 1, hold switches on both nodes that park them on vcm_bp until release |
-| quadrature | gmQ (ota_negative), gm2, gm3 and gm4, hold switches that park node i on vstart, about 30 mV above vcm, and node q on vcm_osc until release |
-| tone_analog | all of the above with the level shifters, the vin bias resistor on vcm_bp, the squarer against a follower copy of vcm_osc, and route loads on vbias, the three vcm nodes and the enable, start-up and code lines |
+| quadrature | gmQ (ota_negative), gm2, gm3 and gm4, hold switches that park node i on vstart_buf, a buffered copy of the divider's tap about 30 mV above vcm, and node q on vcm_osc until release |
+| tone_analog | all of the above with the level shifters, the three vcm buffers, the tail ramp, the vin bias resistor on vcm_bp, the squarer against a follower copy of vcm_osc, 0.49 pF on vstart_buf, and route loads on vbias, vtail, the vcm nodes and the enable, start-up and code lines |
 | trim_search | synchronisers, counters, successive approximation, timeout (274 cells after synthesis) |
 
 ## Ports
@@ -137,7 +140,8 @@ The figures come from `signoff run signoff/CELL.toml` on each cell before the CI
 ## Runs outside CI
 
 - `make mismatch-300` runs 300 mismatch samples of the pair bench at tt and writes the mean and sigma of track_pct, with every sample that missed or gave no value, to build/mismatch_300/spec/pair/summary.txt.
-- `make check-two-cores` runs `make check` on two cores and writes its wall time to build/two_cores.txt.
+- `make check-two-cores` runs `make check` on cores 0 and 1 and writes its wall time and CPU minutes to build/two_cores.txt; it fails past the 100 minutes that two cores have.
+- `make other-seeds` runs the pair bench on mismatch seeds that CI never uses (90001 to 90010 at tt, 90001 to 90005 at ss_cold and ff_hot) and writes every sample's track_pct, or its failure, to build/other_seeds/CORNER/summary.txt.
 - `signoff sim benches/crossings.toml BENCH --corner NAME --samples 0` runs a bench at a crossing of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, passives against transistors, and sf and fs cold at 3.6 V with a 1.08 V logic supply). The design notes record the last such runs.
 
 ## Enable sequence
@@ -166,3 +170,4 @@ Raise en only once vdd and vdd_logic are within their ranges and clk_ref runs. T
 
 - `doc/design_review.rst`: the review findings of the plan and what covers each.
 - `doc/design-notes.md`: each design failure met, with its cause and fix.
+- `doc/ci-budget.md`: the cost of every bench in Newton iterations and CPU seconds, the cuts made to fit two cores, and how `signoff run` schedules its runs.
