@@ -5,6 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from .bench import report
 from .waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -63,3 +64,16 @@ def run(deck, folder):
         (folder / "run.log").rename(folder / f"run_gmin{factor}.log")
         print(f"  the operating point was missed with a gmin factor of {factor}", flush=True)
     raise MeasureError(f"no operating point with gmin factors {GMIN_FACTORS}; see {folder}")
+
+
+def command(name, measure):
+    """The command of a bench: run the deck benches/name at the configuration's corner, then
+    measure its folder, and print the schedules tried and the CPU seconds of every run."""
+
+    def bench(folder):
+        _, tries, cpu = run(ROOT / "benches" / name, folder)
+        measure(folder)
+        report("op_tries", tries)
+        report("cpu_s", cpu)
+
+    return bench

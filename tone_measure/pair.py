@@ -154,13 +154,5 @@ def measure(folder):
     report("newton_iterations", newton_iterations(log))
 
 
-def bench(folder):
-    """Run the deck at the configuration's corner, then measure it."""
-    _, tries, cpu = deck.run(deck.ROOT / "benches/pair.sp", folder)
-    measure(folder)
-    report("op_tries", tries)
-    report("cpu_s", cpu)
-
-
 if __name__ == "__main__":
-    main(bench)
+    main(deck.command("pair.sp", measure))
