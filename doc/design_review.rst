@@ -162,7 +162,7 @@ The first landed schematic was measured at tt, with short runs at ss_cold and 3.
      - minor
      - A start delay charged by the core's own current runs out during the kick.
      - The delays of ``start_delay`` are charged through resistors from the enable line, not from the core.
-     - bias bench at ff_hot (ff, 85 C, 3.6 V, where the kick is strongest): ready 0.55 us and release 2.54 us after en, vbias overshoot 0.0008% (schematic)
+     - bias bench at ff_hot (ff, 85 C, 3.6 V, where the kick is strongest), row ``bias_overshoot``. Its ready and release delays at ff_hot have not been measured since the start delay was lengthened.
    * - L12
      - minor
      - en raised before vdd has ramped can delay the first oscillator edge past the timeout.
@@ -182,7 +182,7 @@ The first landed schematic was measured at tt, with short runs at ss_cold and 3.
 Review of the drawn core
 ------------------------
 
-The landed project with its drawn and extracted core was measured again outside the project. What held is recorded in the design notes; the findings below are what the rows did not see. D1 to D4 and D11 are repaired here, D5 to D7 belong to the rework of the OTA family, and D8 to D10 wait until the whole specification is built. A finding not repaired stands in ``signoff/pending`` under its ID.
+The landed project with its drawn and extracted core was measured again outside the project. What held is recorded in the design notes; the findings below are what the rows did not see. D1 to D4, D11 and D12 are repaired here, D5 to D7 belong to the rework of the OTA family, and D8 to D10 wait until the whole specification is built. A finding not repaired stands in ``signoff/pending`` under its ID.
 
 .. list-table::
    :header-rows: 1
@@ -211,8 +211,8 @@ The landed project with its drawn and extracted core was measured again outside 
    * - D4
      - major
      - At ff_hot with the common 1 TOhm shunt the first enable moved node i 110.5 mV and filter node 1 113.1 mV from vcm; the rows passed only on the pair bench's 10 GOhm.
-     - The held OTAs source about 10 uA into their holds for about 1 us when their tails come up, more than the buffers can sink. The OTAs' tail line now rises through the tail_ramp cell (0.96 MOhm into the tail gates, about 4 us) while the buffers on vbias itself are already running, and release comes about three time constants after ready, where a bypass closes. The pair bench runs at the common shunt and enables twice, the second time after 1 us off.
-     - rows ``startup_excursion_oscillator``, ``startup_excursion_filter`` and ``startup_vbias_overshoot`` on the pair bench at every corner, the worse of both enables: node i 53.6, 57.8 and 52.1 mV (30 mV of it the start offset) and filter node 1 30.5, 24.5 and 19.3 mV at tt, ss_cold and ff_hot (scratch pair runs before the CI run)
+     - The held OTAs source about 10 uA into their holds for about 1 us when their tails come up, more than the buffers can sink. The OTAs' tail line now rises through the tail_ramp cell (0.75 MOhm into the tail gates, about 3.2 us) while the buffers on vbias itself are already running, and release comes five time constants after ready, where a bypass closes. The pair bench runs at the common shunt and enables twice, the second time after 1 us off.
+     - rows ``startup_excursion_oscillator``, ``startup_excursion_filter`` and ``startup_vbias_overshoot`` on the pair bench at every corner, the worse of both enables. The first enable moves node i 50 and 53 mV and filter node 1 7 and 10 mV at tt and ss_cold (scratch start runs, design notes).
    * - D5
      - major
      - The trim segments of the OTA input pairs lie off the pair's centroid by up to 20 and 36 um, the mirrors are not interdigitated, and no input array has a guard ring.
@@ -248,3 +248,8 @@ The landed project with its drawn and extracted core was measured again outside 
      - CI spent about 355 CPU-minutes, which two cores cannot run within CI's 120 minutes.
      - The system bench clocks from a breakpoint-free tanh source through its 100 Ohm without the 1 ps pin capacitor and ends 20 us after done; the drift bench finds its code in one run, stops each run once settled and leaves the filter half out; the bias fault now reruns a short supply bench. The cost of every bench is in ``doc/ci-budget.md``.
      - ``make check-two-cores``, recorded in the README
+   * - D12
+     - minor
+     - The README and two comments gave start figures from before the start delay was lengthened, and the README called all ten mismatch samples met.
+     - Figures replaced or withdrawn, the two misses named.
+     - README, ``signoff/pending``

@@ -21,7 +21,7 @@ Every OTA tail is gated by one voltage, vbias, from an all-MOS temperature-depen
               code[4:0], done, error (1.2 V)
 ```
 
-At enable, start_delay orders the start: ready frees the bias source's vx and vbias pull-downs (0.80 us after en at tt), and release (3.75 us after en) frees the hold switches that park the oscillator's and the filter's integrator nodes on vcm (bias bench, schematic, run build/bias_tt). Both delays run from resistors and capacitors of the kit and are reset by the disable.
+At enable, start_delay orders the start: ready frees the bias source's vx and vbias pull-downs (0.80 us after en at tt, bias bench, schematic, run build/bias_tt), and release, five tail-ramp time constants later, frees the hold switches that park the oscillator's and the filter's integrator nodes on vcm. The bias bench at ss_cold gives release 22.8 us after en (schematic). Release at tt has not been measured since the start delay was lengthened. Both delays run from resistors and capacitors of the kit and are reset by the disable.
 
 ## Getting started
 
@@ -53,7 +53,7 @@ Every figure below is at tt, 27 C, 3.3 V, from the whole `.ci/run` named under C
 | Oscillator against filter f0 | 1.95% | at most 4% | pair |
 | Filter Q | 3.08 | 2.25 to 3.75 | pair |
 | Tone through the filter below its small-signal peak (transient) | 0.009 dB | at most 0.5 dB | pair |
-| Oscillator at 90% of its amplitude after enable | 12.5 us | at most 50 us | pair |
+| Oscillator at 90% of its amplitude after enable | not measured since the start delay was lengthened | at most 50 us | pair |
 | Oscillation amplitude on node i | 65.9 mV | | pair |
 | 1 MHz ripple on the filter's vcm | 0.59 mV | at most 1 mV | pair |
 | Filter f0, live oscillator against held | 2e-5 % | at most 0.2% | pair |
@@ -62,7 +62,7 @@ Every figure below is at tt, 27 C, 3.3 V, from the whole `.ci/run` named under C
 | Filter ringing 10 us after a 20 mV step | 0.0032% | at most 1% | step |
 | Filter f0 at code 0 and code 31, largest step | 0.822 and 1.264 MHz, 1.77% | at most 0.975, at least 1.025 MHz, under 2% | trim |
 | Level shifter delay into 30 fF of route and 15 fF of switch gates, and swing | 10.7 ns, 100% | at most 100 ns, at least 98% | level_shifter |
-| vbias, and its start-up after power-up | 0.954 V, 7.19 us | at most 20 us | bias |
+| vbias, and its start-up after power-up | 0.954 V; start-up at tt not measured since the start delay was lengthened | at most 20 us | bias |
 | vbias from 3.0 to 3.6 V | 1.14 mV | at most 2 mV | bias |
 | M12 below and M13 above their ZTC gate voltages, worst of -20, 27 and 85 C | 76.6 and 882 mV | at least 50 mV | bias |
 | One ota's gm over -20 to 85 C, feed held at its 27 C value | 3.12% | at most 5% | bias |
@@ -74,7 +74,7 @@ Every figure below is at tt, 27 C, 3.3 V, from the whole `.ci/run` named under C
 | Trim search, worst final error over 28 model dies | 1.81% | at most 2.5% | logic (Icarus) |
 | Unknown outputs after reset | 0 | 0 | logic (Icarus) |
 
-At the other corners, from the same CI run: the system bench trims ss_cold from 0.8349 to 1.0043 MHz (code 28) and ff_hot from 1.1859 to 0.9990 MHz (code 3), and at 27 C and 3.3 V the ss process from 0.8550 to 1.0037 MHz (code 26) and the ff process from 1.2241 to 0.9971 MHz (code 1). Tracking is 1.55% at ss_cold and 2.69% at ff_hot, and the ten mismatch samples at tt give 0.055 to 3.43% (mean 2.18%, sigma 1.03%), all within the limit. Q is 2.97 at ss_cold and 3.28 at ff_hot, where the oscillator swings 97.5 mV and the ripple on the filter's vcm is 1.07 mV, over its limit. The trim reach is 0.673 to 1.035 MHz at ss_cold and 0.965 to 1.483 MHz at ff_hot, with largest steps of 1.75% and 1.79%. The drift bench holds its code within 3.03% at ss_cold and 3.94% at ff_hot, and the supply moves the oscillator 2.26% at ss_cold (missed) and 1.96% at ff_hot. `make check` judges every corner and the ten-sample mismatch run, and what is not met yet is listed with its reason in `signoff/pending`.
+At the other corners, from the same CI run: the system bench trims ss_cold from 0.8349 to 1.0043 MHz (code 28) and ff_hot from 1.1859 to 0.9990 MHz (code 3), and at 27 C and 3.3 V the ss process from 0.8550 to 1.0037 MHz (code 26) and the ff process from 1.2241 to 0.9971 MHz (code 1). Tracking is 1.55% at ss_cold and 2.69% at ff_hot. Two of the ten mismatch samples at tt miss the 4% of the specification, sample 3 at 5.16% and sample 7 at 4.65%, and the other eight give 0.66 to 2.23%. Q is 2.97 at ss_cold and 3.28 at ff_hot, where the oscillator swings 97.5 mV and the ripple on the filter's vcm is 1.07 mV, over its limit. The trim reach is 0.673 to 1.035 MHz at ss_cold and 0.965 to 1.483 MHz at ff_hot, with largest steps of 1.75% and 1.79%. The drift bench holds its code within 3.03% at ss_cold and 3.94% at ff_hot, and the supply moves the oscillator 2.26% at ss_cold (missed) and 1.96% at ff_hot. `make check` judges every corner and the ten-sample mismatch run, and what is not met yet is listed with its reason in `signoff/pending`.
 
 ## Blocks
 

@@ -70,7 +70,7 @@ The cause of the stop above was the start itself. The bias source's start-up kic
 
 start_delay has two equal stages. While en is low, a PMOS switch holds the lower plate of a cap_cmim at vdd, so the capacitor is empty. When en rises, that switch opens and an NMOS switch lets an rhigh resistor discharge the plate towards vss. A sense inverter with a weak, long PMOS trips when the plate falls near an NMOS threshold, and a weak PMOS on its input latches it. The first stage gives ready, which frees the vx and vbias pull-downs of the bias source; the second, started by ready, gives release, which frees the hold switches of the oscillator and of the filter. The delays run through resistors, not from the core's current, so the kick cannot shorten them (L11), and a disable empties both capacitors. A first version charged the plates up from vss through the resistors; with it the enabled operating point of the pair bench's .ac did not converge at ss_cold even with node guesses, and the falling version replaced it (next note).
 
-Measured in the bias bench (schematic, runs build/bias_tt, build/bias_ss_cold and build/bias_ff_hot): ready 0.80, 1.07 and 0.55 us and release 3.75, 5.03 and 2.54 us after en at tt, ss_cold and ff_hot, against vbias within 1% of its final value 1.77, 2.09 and 1.57 us after en. In the pair bench (schematic, runs build/pair_tt and build/pair_ss_cold) vbias overshoots 1.78% and 1.22%, and node i and the filter's node 1 move at most 51.6 and 44.1 mV (tt) and 47.8 and 21.7 mV (ss_cold) from vcm in the first 5 us after en.
+Measured on this first version, with RB at 8 x 43.1 um, in the bias bench (schematic, runs build/bias_tt, build/bias_ss_cold and build/bias_ff_hot): ready 0.80, 1.07 and 0.55 us and release 3.75, 5.03 and 2.54 us after en at tt, ss_cold and ff_hot, against vbias within 1% of its final value 1.77, 2.09 and 1.57 us after en. In the pair bench (schematic, runs build/pair_tt and build/pair_ss_cold) vbias overshoots 1.78% and 1.22%, and node i and the filter's node 1 move at most 51.6 and 44.1 mV (tt) and 47.8 and 21.7 mV (ss_cold) from vcm in the first 5 us after en.
 
 ## Operating point of the pair bench's .ac
 
@@ -142,7 +142,7 @@ Failures met on the way:
 
 Ten samples of the pair bench in the CI run gave track_pct from 0.43 to 4.25% (mean 2.44%, sigma 1.34% over the nine that gave a value), against the architecture's mismatch budget of 0.5% sigma for tracking. A scratch study took eight ota instances at code 14 with an ideal vbias (0.957 V), inputs and outputs on 1.65 V, and the kit's mismatch libraries over seeds 1 to 10, 80 samples in all: gm is 29.91 uS with a sigma of 0.85%. Quadrupling the gate area of one group at a time (W and L both doubled, same seeds) split that variance roughly as follows: the PMOS mirrors M1/M2 about 0.51% sigma, the NMOS mirror M5/M6 about 0.51%, the input pairs nothing measurable, and about 0.45% left for the tails and the cascode bias devices (doubling the tails' L moved their current as well, so their share was not separated). Two integrators of the oscillator against two of the filter give tracking a sigma near one OTA's, so the mirrors must grow before the ten-sample row can hold with margin, and their larger gate capacitance must keep the mirror poles above the 30 MHz that the Q row asks. This is not done yet.
 
-On the extracted core, with the 4.13 pF integrator capacitor and its 2.02 kOhm lead, the ten samples at tt gave track_pct from 0.055 to 3.43% (mean 2.18%, sigma 1.03%), every sample within the 4% of tracking_mismatch, and sample 10 now finds its operating point (run build/pair_mm10_tt, extracted). The mirrors are as before, so the margin comes from the smaller systematic part, and a sample 2.6 sigma out would still miss.
+On the extracted core, with the 4.13 pF integrator capacitor and its 2.02 kOhm lead, the ten samples at tt gave track_pct from 0.055 to 3.43% (mean 2.18%, sigma 1.03%), every sample within the 4% of tracking_mismatch, and sample 10 now finds its operating point (run build/pair_mm10_tt, extracted). The mirrors are as before, so the margin comes from the smaller systematic part, and a sample 2.6 sigma out would still miss. In the CI run named in the README two of the ten samples missed the 4%, and the row stands in signoff/pending with their figures.
 
 ## Larger OTA mirrors for matching
 
