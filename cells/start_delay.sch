@@ -6,7 +6,7 @@ S {}
 E {}
 T {Start delay} -400 -580 0 0 0.4 0.4 {}
 T {Two RC ramps from rhigh and cap_cmim, each held at vdd while its stage is reset and discharged toward vss once it runs:
-ready 0.80 us after en at tt (bias bench, run build/bias_tt), release 22.8 us after en at ss_cold (bias bench), release at tt not measured since RB was lengthened} -400 -530 0 0 0.2 0.2 {}
+ready 0.80 us after en at tt (bias bench, run build/bias_tt), release 22.8 us after en at ss_cold (bias bench, design notes), release at tt not measured since RB was lengthened} -400 -530 0 0 0.2 0.2 {}
 T {The ramps fall, so the enabled state is the one that gmin stepping pulls toward; with rising ramps
 the enabled operating point of the whole IP did not converge at ss_cold (design notes)} -400 -480 0 0 0.2 0.2 {}
 N -400 -400 2400 -400 {lab=vdd}

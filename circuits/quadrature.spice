@@ -15,7 +15,7 @@ xc2 nq vss integrator_cap
 * hold switches
 * Until release rises node i sits on the buffered start offset, 30 mV above the divider's vcm, and node q
 * on vcm_buf. Release comes five tail-ramp time constants after ready, 22.8 us after en at
-* ss_cold (bias bench), once vbias and the tail line have settled, so the first cycle starts
+* ss_cold (bias bench, design notes), once vbias and the tail line have settled, so the first cycle starts
 * from a known offset with the tails already at their current.
 xhold1n ni releaseb vstart vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 xhold1p ni release vstart vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1

@@ -21,7 +21,7 @@ Every OTA tail is gated by one voltage, vbias, from an all-MOS temperature-depen
               code[4:0], done, error (1.2 V)
 ```
 
-At enable, start_delay orders the start: ready frees the bias source's vx and vbias pull-downs (0.80 us after en at tt, bias bench, schematic, run build/bias_tt), and release, five tail-ramp time constants later, frees the hold switches that park the oscillator's and the filter's integrator nodes on vcm. The bias bench at ss_cold gives release 22.8 us after en (schematic). Release at tt has not been measured since the start delay was lengthened. Both delays run from resistors and capacitors of the kit and are reset by the disable.
+At enable, start_delay orders the start: ready frees the bias source's vx and vbias pull-downs (0.80 us after en at tt, bias bench, schematic, run build/bias_tt), and release, five tail-ramp time constants later, frees the hold switches that park the oscillator's and the filter's integrator nodes on vcm. The bias bench at ss_cold gives release 22.8 us after en (schematic, the run recorded in the design notes under Start current of the held OTAs). Release at tt has not been measured since the start delay was lengthened. Both delays run from resistors and capacitors of the kit and are reset by the disable.
 
 ## Getting started
 
